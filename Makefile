@@ -1,0 +1,35 @@
+# balnest build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup demo test unit signoff sim clean
+
+# install the Python packages into a local environment
+setup:
+	bash scripts/setup.sh
+
+# whole buffer at the typical corner, OUT against 2*IN
+demo:
+	signoff sim signoff/balnest.toml transfer --corner tt
+
+# project tests, then sign-off on every configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# one bench at one corner while designing, e.g. make sim BENCH=loop CORNER=tt
+BENCH ?= loop
+CORNER ?= tt
+sim:
+	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

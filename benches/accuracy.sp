@@ -1,0 +1,41 @@
+* balnest accuracy over the input range
+.include ../circuits/balnest.sp
+.param cload=1n
+
+* supply, input and range pins
+vdd vdd 0 {vdd}
+vin in 0 0.25
+rrange_economy range_economy 0 10k
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* one buffer in each range
+rsource_economy in in_economy 10k
+xeconomy vdd 0 in_economy out_economy range_economy balnest
+cl_economy out_economy 0 {cload}
+rsource_fast in in_fast 10k
+xfast vdd 0 in_fast out_fast range_fast balnest
+cl_fast out_fast 0 {cload}
+
+.control
+* start from a checked operating point, then sweep
+op
+if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
+  echo "accuracy: operating point is off its target, no figures"
+  quit 1
+end
+dc vin 0.1 0.4 0.005
+let error_economy = v(out_economy) - 2 * v(in)
+let error_fast = v(out_fast) - 2 * v(in)
+let error_economy_mv = 1e3 * vecmax(abs(error_economy))
+let error_fast_mv = 1e3 * vecmax(abs(error_fast))
+echo "error_economy_mv = $&error_economy_mv"
+echo "error_fast_mv = $&error_fast_mv"
+
+* divider midpoint against half the output
+let divider_economy_mv = 1e3 * vecmax(abs(v(xeconomy.fb) - v(out_economy) / 2))
+let divider_fast_mv = 1e3 * vecmax(abs(v(xfast.fb) - v(out_fast) / 2))
+echo "divider_economy_mv = $&divider_economy_mv"
+echo "divider_fast_mv = $&divider_fast_mv"
+.endc
+.end

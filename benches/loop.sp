@@ -1,0 +1,78 @@
+* balnest loop gain
+.param cload=1n
+.param vin={vdd/4}
+
+* supply, input and range pins
+vdd vdd 0 {vdd}
+vin in 0 {vin}
+rsource_economy in inp_economy 10k
+rsource_fast in inp_fast 10k
+rrange_economy range_economy 0 10k
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* economy buffer, broken at OUT and probed at FB
+xreference_economy vdd 0 vbn_economy beta_multiplier
+xbias_economy vdd 0 vbn_economy range_economy vbt_economy bias_mirrors
+xamplifier_economy vdd 0 inp_economy inn_economy outa_economy vbt_economy ncm_amplifier
+xdivider_economy outd_economy fb_economy vdd 0 range_economy feedback_divider
+cl_economy outa_economy 0 {cload}
+vinjout_economy outd_economy outa_economy dc 0 ac 0
+vinjfb_economy inn_economy fb_economy dc 0 ac 1
+cw_vbn_economy vbn_economy 0 2f
+cw_vbt_economy vbt_economy 0 5f
+cw_fb_economy fb_economy 0 3f
+cw_out_economy outa_economy 0 10f
+
+* fast buffer, the same
+xreference_fast vdd 0 vbn_fast beta_multiplier
+xbias_fast vdd 0 vbn_fast range_fast vbt_fast bias_mirrors
+xamplifier_fast vdd 0 inp_fast inn_fast outa_fast vbt_fast ncm_amplifier
+xdivider_fast outd_fast fb_fast vdd 0 range_fast feedback_divider
+cl_fast outa_fast 0 {cload}
+vinjout_fast outd_fast outa_fast dc 0 ac 0
+vinjfb_fast inn_fast fb_fast dc 0 ac 1
+cw_vbn_fast vbn_fast 0 2f
+cw_vbt_fast vbt_fast 0 5f
+cw_fb_fast fb_fast 0 3f
+cw_out_fast outa_fast 0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the operating point before trusting it
+op
+let target = 2 * v(in)
+let bad_economy = abs(v(outa_economy) - target) gt 0.05
+let bad_fast = abs(v(outa_fast) - target) gt 0.05
+echo "out_economy_v = $&v(outa_economy)"
+echo "out_fast_v = $&v(outa_fast)"
+if bad_economy or bad_fast
+  echo "loop: operating point is off its target, no figures"
+  quit 1
+end
+
+* gain at low frequency from the gate injection
+ac dec 2 0.1 1
+foreach range economy fast
+  let inn = v(inn_{$range})
+  let fb = v(fb_{$range})
+  let outd = v(outd_{$range})
+  wrdata loop_dc_{$range}.txt real(inn) imag(inn) real(fb) imag(fb) real(outd) imag(outd)
+end
+
+* sweep from the output injection
+alter @vinjfb_economy[acmag] = 0
+alter @vinjfb_fast[acmag] = 0
+alter @vinjout_economy[acmag] = 1
+alter @vinjout_fast[acmag] = 1
+ac dec 40 0.1 1g
+foreach range economy fast
+  let outa = v(outa_{$range})
+  let outd = v(outd_{$range})
+  let fb = v(fb_{$range})
+  wrdata loop_ac_{$range}.txt real(outa) imag(outa) real(outd) imag(outd) real(fb) imag(fb)
+end
+.endc
+.end

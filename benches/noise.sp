@@ -1,0 +1,29 @@
+* balnest input noise, fast range
+.include ../circuits/balnest.sp
+.param cload=1n
+
+* supply, input and range pin
+vdd vdd 0 {vdd}
+vin in 0 dc 0.3 ac 1
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* the source resistor is the DAC's, so it is kept silent here
+rsource in in_fast 10k noisy=0
+xfast vdd 0 in_fast out range_fast balnest
+cl out 0 {cload}
+
+.control
+op
+if abs(v(out) - 0.6) gt 0.05
+  echo "noise: operating point is off its target, no figures"
+  quit 1
+end
+noise v(out) vin lin 1 10k 10k
+setplot noise1
+let in_fast_nv = 1e9 * inoise_spectrum
+let out_fast_nv = 1e9 * onoise_spectrum
+echo "in_fast_nv = $&in_fast_nv"
+echo "out_fast_nv = $&out_fast_nv"
+.endc
+.end

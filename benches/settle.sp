@@ -1,0 +1,33 @@
+* balnest settling into 1 nF
+.include ../circuits/balnest.sp
+.param cload=1n
+
+* supply, range pins and the input steps
+vdd vdd 0 {vdd}
+vin in 0 pwl(0 0.225 20u 0.225 20.1u 0.375 720u 0.375 720.1u 0.225 1420u 0.225 1420.1u 0.235 1620u 0.235)
+rrange_economy range_economy 0 10k
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* one buffer in each range
+rsource_economy in in_economy 10k
+xeconomy vdd 0 in_economy out_economy range_economy balnest
+cl_economy out_economy 0 {cload}
+rsource_fast in in_fast 10k
+xfast vdd 0 in_fast out_fast range_fast balnest
+cl_fast out_fast 0 {cload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the starting point, then step
+op
+if abs(v(out_economy) - 0.45) gt 0.05 or abs(v(out_fast) - 0.45) gt 0.05
+  echo "settle: operating point is off its target, no figures"
+  quit 1
+end
+tran 0.1u 1620u 0 0.2u
+wrdata settle.txt v(in) v(out_economy) v(out_fast)
+.endc
+.end

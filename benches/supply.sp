@@ -1,0 +1,37 @@
+* balnest supply current
+.include ../circuits/balnest.sp
+.param cload=100p
+
+* separate supplies for the two ranges, ramped from zero
+vdd_economy vdd_economy 0 pwl(0 0 10u {vdd})
+vdd_fast vdd_fast 0 pwl(0 0 10u {vdd})
+vin in 0 0.3
+rrange_economy range_economy 0 10k
+rrange_fast vdd_fast range_fast 10k
+
+* one buffer in each range
+rsource_economy in in_economy 10k
+xeconomy vdd_economy 0 in_economy out_economy range_economy balnest
+cl_economy out_economy 0 {cload}
+rsource_fast in in_fast 10k
+xfast vdd_fast 0 in_fast out_fast range_fast balnest
+cl_fast out_fast 0 {cload}
+
+.control
+tran 0.2u 800u uic
+
+* average over the last 100 us, once the output has settled
+meas tran idd_economy avg i(vdd_economy) from=700u to=800u
+meas tran idd_fast avg i(vdd_fast) from=700u to=800u
+meas tran out_economy find v(out_economy) at=800u
+meas tran out_fast find v(out_fast) at=800u
+if abs(out_economy - 0.6) gt 0.05 or abs(out_fast - 0.6) gt 0.05
+  echo "supply: output has not settled at 0.6 V, no figures"
+  quit 1
+end
+let idd_economy_ua = -1e6 * idd_economy
+let idd_fast_ua = -1e6 * idd_fast
+echo "idd_economy_ua = $&idd_economy_ua"
+echo "idd_fast_ua = $&idd_fast_ua"
+.endc
+.end

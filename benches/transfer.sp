@@ -1,0 +1,39 @@
+* balnest transfer, OUT against twice IN
+.include ../circuits/balnest.sp
+.param cload=1n
+
+* supply, input and range pins
+vdd vdd 0 {vdd}
+vin in 0 0.25
+rrange_economy range_economy 0 10k
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* one buffer in each range
+rsource_economy in in_economy 10k
+xeconomy vdd 0 in_economy out_economy range_economy balnest
+cl_economy out_economy 0 {cload}
+rsource_fast in in_fast 10k
+xfast vdd 0 in_fast out_fast range_fast balnest
+cl_fast out_fast 0 {cload}
+
+.control
+op
+dc vin 0.1 0.4 0.05
+
+* print one line a point
+let point = 0
+while point lt length(v(in))
+  let in_mv = 1e3 * v(in)[point]
+  let out_economy_mv = 1e3 * v(out_economy)[point]
+  let out_fast_mv = 1e3 * v(out_fast)[point]
+  let twice_mv = 2 * in_mv
+  echo "in $&in_mv mV: 2*in $&twice_mv mV, out economy $&out_economy_mv mV, out fast $&out_fast_mv mV"
+  let point = point + 1
+end
+let error_economy_mv = 1e3 * vecmax(abs(v(out_economy) - 2 * v(in)))
+let error_fast_mv = 1e3 * vecmax(abs(v(out_fast) - 2 * v(in)))
+echo "transfer_error_economy_mv = $&error_economy_mv"
+echo "transfer_error_fast_mv = $&error_fast_mv"
+.endc
+.end

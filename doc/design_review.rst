@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below names its failing case, the fix
+that went into the design and the test or run that covers it. The bench names
+are those of ``signoff/balnest.toml``; ``make sim BENCH=name CORNER=corner``
+runs one of them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 0.1 nF, either range, every corner. Eight 10 µm² input units on FB give
+       0.3 to 0.4 pF, and the divider pole lands 2.7 to 4.5 times above the
+       crossover against the required 5.
+     - high
+     - Ratios 2, 1, 1, 2, 4 with seven input units on FB, input units near
+       4 µm², and a C_FB budget of 0.25 pF (economy) and 0.32 pF (fast).
+     - ``loop`` at 100p, both ranges, three corners: ``pole_ratio_*`` with
+       ``fd_*_khz`` beside it. The summed gate capacitance on FB is printed by
+       the amplifier block bench (``cinn_ff``).
+   * - R2
+     - Fast range, slow corner, 1.08 V, OUT = 0.8 V. The two fast-leg switch
+       resistances do not cancel, and in economy at 85 C an off switch leaks
+       into the 0.75 MΩ node.
+     - high
+     - Long-channel split switches, and a RANGE-gated PMOS that pulls the
+       midpoint of the ground-side switch to VDD in economy.
+     - ``accuracy`` at every corner with VDD at 1.08 V, printing
+       ``divider_*_mv`` (FB against OUT/2); the divider block bench prints the
+       switch currents and the leakage into FB.
+   * - R3
+     - Economy, 0.1 nF. A voltage probe at FB reads the phase margin 9 to 20
+       degrees high and hides the divider pole.
+     - medium
+     - The loop is broken at OUT, between the loaded amplifier and the divider
+       top. f_d comes from V(FB)/V(OUT) with the gates loading FB.
+     - ``tests/test_measure.py::test_loop_probe_on_a_known_network`` runs the
+       same probe on a passive network with a 0.5 MHz pole behind 0.75 MΩ and
+       finds it within 5%. ``settle`` prints the overshoot of a small step.
+   * - R4
+     - A 1 µs supply ramp couples enough current through the mirror gates to
+       start the core with the start-up removed, so a bench that reads only
+       the final current passes a broken start-up.
+     - medium
+     - A third start case holds VDD at its final value with the core at zero
+       current; the row takes the smallest of the three currents.
+     - ``startup`` at every corner, and the planted fault
+       ``tests/faults/no_startup.patch``, which must fail ``spec:startup``.
+   * - R5
+     - ff, 85 C, 1.08 V, fast range, IN = 0.1 V. NMOS diodes sized for economy
+       reach 0.56 V of Vgs, so the input devices and M9 leave saturation.
+     - high
+     - Headroom checked at the slow corner and at the fast corner with 1.08 V,
+       and NMOS units with W/L near 1 or more.
+     - ``accuracy`` at the fast corner (VDD 1.08 V), and the amplifier block
+       bench at that crossing, printing Vsd − Vdsat of M1 to M3 and M9.
+   * - R6
+     - Slow corner, −20 C, 1.08 V, economy. The last-diode mismatch reaches
+       α ≈ 0.21, leaving about a one in five chance that three or more of 100
+       samples starve.
+     - medium to high
+     - Ratios 2, 1, 1, 2, 4, an α budget of 0.17 there, and larger M4 to M7
+       units.
+     - ``yield`` over 100 fixed-seed samples at the slow corner, printing the
+       smallest I(M8)/Iu per half and range.
+   * - R7
+     - Economy, ff, 1.32 V, 85 C. A mirror unit with its gate at VSS still
+       carries about a fifth of its current, so economy bias triples.
+     - high
+     - One RANGE-driven NMOS in series with the common drain of the nine fast
+       units.
+     - ``bias_mirrors`` bench at every corner, printing the fast-to-economy
+       tail ratio, which must be 10 within ±10%.
+   * - R8
+     - The resistor drop of the beta multiplier is UT·ln(K), not n·UT·ln(K),
+       so the reference came out 23% low.
+     - medium
+     - R near 215 kΩ for 0.25 µA.
+     - ``startup`` at the slow corner, ``supply`` at the typical corner.
+   * - R9
+     - Typical corner. With n ≈ 1.37 the first fast-range budget left a 12%
+       margin against 66 µA.
+     - medium
+     - Amplifier 46 µA and bias mirrors 2.0 µA in fast, so 51 µA in all.
+     - ``supply`` at the typical corner in both ranges.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A single break at OUT reads the DC gain as Gm·r_out and leaves out the
+       divider load. Fast range with Gm = 1.3 mS, r_out = 80 kΩ and
+       R_div = 300 kΩ reads 40.3 dB against a true 38.3 dB.
+     - high
+     - The DC gain comes from a series injection at the FB gate at 0.1 Hz,
+       where the gate draws no current, so T = −v(FB)/v(INN) holds the
+       divider load exactly. The break at OUT serves only the phase margin,
+       the crossover and the divider pole.
+     - ``tests/test_measure.py::test_loop_probe_on_a_known_network`` reads
+       38.29 dB and 46.69 dB on the two cases of the review, where a single
+       break reads 40.3 dB and 51.1 dB. ``loop`` uses the same probe.
