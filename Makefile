@@ -12,6 +12,7 @@ setup:
 # whole buffer at the typical corner, OUT against 2*IN
 demo:
 	signoff sim signoff/balnest.toml transfer --corner tt
+	@grep '^in ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
 
 # project tests, then sign-off on every configuration
 test: unit signoff

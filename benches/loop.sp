@@ -53,6 +53,16 @@ if bad_economy or bad_fast
   quit 1
 end
 
+* sum the input gate capacitance on FB
+foreach range economy fast
+  let cfb = @n.xamplifier_{$range}.xm1_l1.nsg13_lv_pmos[cgg] + @n.xamplifier_{$range}.xm1_l2.nsg13_lv_pmos[cgg]
+  let cfb = cfb + @n.xamplifier_{$range}.xm3_l1.nsg13_lv_pmos[cgg] + @n.xamplifier_{$range}.xm3_l2.nsg13_lv_pmos[cgg]
+  let cfb = cfb + @n.xamplifier_{$range}.xm3_l3.nsg13_lv_pmos[cgg]
+  let cfb = cfb + @n.xamplifier_{$range}.xm2_r1.nsg13_lv_pmos[cgg] + @n.xamplifier_{$range}.xm2_r2.nsg13_lv_pmos[cgg]
+  let cfb_ff = cfb * 1e15
+  echo "cfb_gates_{$range}_ff = $&cfb_ff"
+end
+
 * gain at low frequency from the gate injection
 ac dec 2 0.1 1
 foreach range economy fast

@@ -1,0 +1,53 @@
+* range-switched bias mirrors
+.subckt bias_mirrors VDD VSS VBN RANGE VBT
+
+* Hold an open RANGE pin low
+* The pull-down gate sits at VBN, so it sinks a fraction of the reference current and never a full strong-inversion current.
+xn_hold RANGE VBN VSS VSS sg13_lv_nmos w=0.5u l=8u    $ about 20 nA sink
+
+* Buffer RANGE
+xn_inv1 range_n RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.5u    $ low leakage
+xp_inv1 range_n RANGE VDD VDD sg13_lv_pmos w=1u l=0.5u      $ low leakage
+
+* Restore the polarity for the NMOS switch
+xn_inv2 range_p range_n VSS VSS sg13_lv_nmos w=0.5u l=0.5u  $ low leakage
+xp_inv2 range_p range_n VDD VDD sg13_lv_pmos w=1u l=0.5u    $ low leakage
+
+* Economy unit
+* Each unit is the self-cascoded pair of the reference narrow device.
+xn_unit0 VBT VBN unit0 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit0_bottom unit0 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+
+* Fast units behind one drain switch
+* Switch the common drain and not the gates, because VBN sits too close to VSS for a grounded gate to cut a unit off.
+xn_switch VBT range_p fast VSS sg13_lv_nmos w=2u l=1u    $ small drop at 4 uA
+xn_unit1 fast VBN unit1 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit1_bottom unit1 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit2 fast VBN unit2 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit2_bottom unit2 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit3 fast VBN unit3 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit3_bottom unit3 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit4 fast VBN unit4 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit4_bottom unit4 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit5 fast VBN unit5 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit5_bottom unit5 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit6 fast VBN unit6 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit6_bottom unit6 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit7 fast VBN unit7 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit7_bottom unit7 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit8 fast VBN unit8 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit8_bottom unit8 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_unit9 fast VBN unit9 VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_unit9_bottom unit9 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+
+* Tail reference diode
+xp_diode VBT VBT VDD VDD sg13_lv_pmos w=8u l=2u    $ one amplifier tail unit
+
+* Wire loads
+cw_vbn VBN VSS 4f           $ wire load estimate
+cw_vbt VBT VSS 3f           $ wire load estimate
+cw_fast fast VSS 3f         $ wire load estimate
+cw_range RANGE VSS 1f       $ wire load estimate
+cw_range_n range_n VSS 1f   $ wire load estimate
+cw_range_p range_p VSS 1f   $ wire load estimate
+.ends bias_mirrors

@@ -1,0 +1,103 @@
+* feedback divider
+
+.subckt feedback_divider OUT FB VDD VSS RANGE
+
+* economy upper leg
+xrt1 OUT t1 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt2 t1 t2 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt3 t2 t3 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt4 t3 t4 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt5 t4 t5 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt6 t5 t6 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt7 t6 t7 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt8 t7 t8 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt9 t8 t9 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt10 t9 t10 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt11 t10 t11 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt12 t11 t12 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt13 t12 t13 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt14 t13 t14 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt15 t14 t15 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt16 t15 t16 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt17 t16 t17 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrt18 t17 FB VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+
+* economy lower leg
+xrb1 FB b1 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb2 b1 b2 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb3 b2 b3 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb4 b3 b4 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb5 b4 b5 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb6 b5 b6 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb7 b6 b7 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb8 b7 b8 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb9 b8 b9 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb10 b9 b10 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb11 b10 b11 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb12 b11 b12 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb13 b12 b13 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb14 b13 b14 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb15 b14 b15 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb16 b15 b16 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb17 b16 b17 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrb18 b17 VSS VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+
+* fast divider
+xru1 OUT upper VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xru2 upper tap VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrl1 tap lower VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+xrl2 lower foot VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm
+
+* Switch the fast divider at its ground end, where the gate sees the full supply.
+* Its 70 Ohm adds to the lower fast leg and moves FB by under 0.1 mV.
+xmfoot foot RANGE VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 $ 70 Ohm at slow corner and 1.08 V
+
+* Join the fast tap to FB through a link that carries no DC current.
+* Its resistance only adds to R_th, and in economy its source sits at FB with
+* the gate at VSS, so it leaks little into FB. Minimum length leaks less than
+* long channels in this kit at 85 C.
+xmlink tap RANGE FB VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 1.4 kOhm at FB 0.4 V, slow corner, 1.08 V
+
+* wire loads
+cw_t1 t1 VSS 1f $ wire load estimate
+cw_t2 t2 VSS 1f $ wire load estimate
+cw_t3 t3 VSS 1f $ wire load estimate
+cw_t4 t4 VSS 1f $ wire load estimate
+cw_t5 t5 VSS 1f $ wire load estimate
+cw_t6 t6 VSS 1f $ wire load estimate
+cw_t7 t7 VSS 1f $ wire load estimate
+cw_t8 t8 VSS 1f $ wire load estimate
+cw_t9 t9 VSS 1f $ wire load estimate
+cw_t10 t10 VSS 1f $ wire load estimate
+cw_t11 t11 VSS 1f $ wire load estimate
+cw_t12 t12 VSS 1f $ wire load estimate
+cw_t13 t13 VSS 1f $ wire load estimate
+cw_t14 t14 VSS 1f $ wire load estimate
+cw_t15 t15 VSS 1f $ wire load estimate
+cw_t16 t16 VSS 1f $ wire load estimate
+cw_t17 t17 VSS 1f $ wire load estimate
+cw_b1 b1 VSS 1f $ wire load estimate
+cw_b2 b2 VSS 1f $ wire load estimate
+cw_b3 b3 VSS 1f $ wire load estimate
+cw_b4 b4 VSS 1f $ wire load estimate
+cw_b5 b5 VSS 1f $ wire load estimate
+cw_b6 b6 VSS 1f $ wire load estimate
+cw_b7 b7 VSS 1f $ wire load estimate
+cw_b8 b8 VSS 1f $ wire load estimate
+cw_b9 b9 VSS 1f $ wire load estimate
+cw_b10 b10 VSS 1f $ wire load estimate
+cw_b11 b11 VSS 1f $ wire load estimate
+cw_b12 b12 VSS 1f $ wire load estimate
+cw_b13 b13 VSS 1f $ wire load estimate
+cw_b14 b14 VSS 1f $ wire load estimate
+cw_b15 b15 VSS 1f $ wire load estimate
+cw_b16 b16 VSS 1f $ wire load estimate
+cw_b17 b17 VSS 1f $ wire load estimate
+cw_upper upper VSS 1f $ wire load estimate
+cw_lower lower VSS 1f $ wire load estimate
+cw_tap tap VSS 1f $ wire load estimate
+cw_foot foot VSS 1f $ wire load estimate
+cw_fb FB VSS 3f $ wire load estimate
+cw_range RANGE VSS 2f $ wire load estimate
+
+.ends feedback_divider
