@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim clean
+.PHONY: setup demo test unit signoff sim results clean
 
 # install the Python packages into a local environment
 setup:
@@ -12,7 +12,7 @@ setup:
 # whole buffer at the typical corner, OUT against 2*IN
 demo:
 	signoff sim signoff/balnest.toml transfer --corner tt
-	@grep '^in ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
+	@grep -E '^(in|outside:) ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
 
 # project tests, then sign-off on every configuration
 test: unit signoff
@@ -31,6 +31,10 @@ BENCH ?= loop
 CORNER ?= tt
 sim:
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
+
+# the README's table of results, from the last signoff run
+results:
+	$(PYTHON) scripts/results_table.py
 
 clean:
 	rm -rf build

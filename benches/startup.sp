@@ -30,41 +30,69 @@ etail_held tail_held 0 vdd_held 0 0.58
 .ic v(xref_held.vbp)={vdd} v(vbn_held)=0 v(xref_held.src)=0
 .ic v(vbt_held)={vdd} v(xmir_held.fast)=0 v(range_held)={vdd}
 .ic v(xmir_held.range_n)=0 v(xmir_held.range_p)={vdd}
+* The start-up's own nodes start where they sit while the core is stuck; the
+* control section below takes these values from the forced case's operating point.
+.param ic_pull1={vdd} ic_pull2={vdd} ic_pull3={vdd} ic_pull4={vdd} ic_pull5={vdd} ic_pull6={vdd} ic_pull7={vdd} ic_pull8={vdd} ic_pull9={vdd} ic_pull10={vdd}
++ ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_detect={vdd}
+.ic v(xref_held.pull1)={ic_pull1} v(xref_held.pull2)={ic_pull2} v(xref_held.pull3)={ic_pull3} v(xref_held.pull4)={ic_pull4} v(xref_held.pull5)={ic_pull5}
+.ic v(xref_held.pull6)={ic_pull6} v(xref_held.pull7)={ic_pull7} v(xref_held.pull8)={ic_pull8} v(xref_held.pull9)={ic_pull9} v(xref_held.pull10)={ic_pull10}
+.ic v(xref_held.pull11)={ic_pull11} v(xref_held.pull12)={ic_pull12} v(xref_held.pull13)={ic_pull13} v(xref_held.pull14)={ic_pull14} v(xref_held.pull15)={ic_pull15}
+.ic v(xref_held.pull16)={ic_pull16} v(xref_held.pull17)={ic_pull17} v(xref_held.pull18)={ic_pull18} v(xref_held.pull19)={ic_pull19}
+.ic v(xref_held.detect)={ic_detect}
+
+* Zero-current state held by force at full supply: VBN tied to VSS, so the
+* operating point shows where the start-up sits and what it drives into VBN
+xref_stuck vdd_held 0 vbn_stuck beta_multiplier
+vstuck vbn_stuck 0 0
 
 .control
 set num_threads=1
+save all i(vstuck)
+echo "startup: zero-current state held by force"
+op
+let detect_stuck_v = v(xref_stuck.detect)
+* current that the start-up pushes into VBN, which the source takes to VSS
+let start_drive_na = 1e9 * i(vstuck)
+echo "detect_stuck_v = $&detect_stuck_v"
+echo "start_drive_na = $&start_drive_na"
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  let stuck_node = v(xref_stuck.pull$k)
+  alterparam ic_pull$k = $&stuck_node
+end
+alterparam ic_detect = $&detect_stuck_v
+reset
 save @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] @n.xref_slow.xp_copy.nsg13_lv_pmos[ids]
 + @n.xref_held.xp_copy.nsg13_lv_pmos[ids] @n.xref_held.xp_pull1.nsg13_lv_pmos[ids]
 echo "startup: 1 us ramp, 1 ms ramp and held supply from zero current"
-tran 100n 1.1m 0 1u uic
+tran 10n 1.1m 0 100n uic
 
-* Read each case 20 us after its supply is complete
-* The core also leaves the zero-current state on leakage alone, within about
-* 100 us at the slow corner, so a late reading cannot tell a working start-up
-* from a missing one.
+* Read the ramp cases 20 us after the supply is complete
 let i_fast = -1
 let i_slow = -1
-let i_held = -1
 meas tran i_fast find @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] at=21u
 meas tran i_slow find @n.xref_slow.xp_copy.nsg13_lv_pmos[ids] at=1.02m
-meas tran i_held find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=20u
+
+* Read the held case after 1 us
+* The core also leaves the zero-current state on leakage alone. With the
+* start-up device removed it carried, 1 us into the held case, 0.04 uA at the
+* typical corner, about 3 pA at the slow corner and 0.37 uA at the fast corner,
+* where 85 C leakage starts it within the first microsecond, so a later reading
+* could not tell a working start-up from a missing one.
+let i_held = -1
+meas tran i_held find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=1u
+let i_held_late = -1
+meas tran i_held_late find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=1.1m
+
 let iref_fast_ramp_ua = i_fast * 1e6
 let iref_slow_ramp_ua = i_slow * 1e6
 let iref_held_ua = i_held * 1e6
+let iref_held_final_ua = i_held_late * 1e6
 let iref_ua = min(iref_fast_ramp_ua, min(iref_slow_ramp_ua, iref_held_ua))
 echo "iref_fast_ramp_ua = $&iref_fast_ramp_ua"
 echo "iref_slow_ramp_ua = $&iref_slow_ramp_ua"
 echo "iref_held_ua = $&iref_held_ua"
+echo "iref_held_final_ua = $&iref_held_final_ua"
 echo "iref_ua = $&iref_ua"
-
-* Time the held start to half the final current
-let i_final = -1
-meas tran i_final find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=1.1m
-let i_half = i_final / 2
-let t_half = -1
-meas tran t_half when @n.xref_held.xp_copy.nsg13_lv_pmos[ids]=$&i_half rise=1
-let start_held_us = t_half * 1e6
-echo "start_held_us = $&start_held_us"
 
 * Read the start-up current once the core runs
 let i_pull = -1

@@ -35,5 +35,19 @@ let error_economy_mv = 1e3 * vecmax(abs(v(out_economy) - 2 * v(in)))
 let error_fast_mv = 1e3 * vecmax(abs(v(out_fast) - 2 * v(in)))
 echo "transfer_error_economy_mv = $&error_economy_mv"
 echo "transfer_error_fast_mv = $&error_fast_mv"
+
+* IN outside its range, 0 V to 0.1 V and 0.4 V to 0.6 V
+dc vin 0 0.6 0.05
+let point = 0
+while point lt length(v(in))
+  if v(in)[point] lt 0.099 or v(in)[point] gt 0.401
+    let in_mv = 1e3 * v(in)[point]
+    let out_economy_mv = 1e3 * v(out_economy)[point]
+    let out_fast_mv = 1e3 * v(out_fast)[point]
+    let twice_mv = 2 * in_mv
+    echo "outside: in $&in_mv mV: 2*in $&twice_mv mV, out economy $&out_economy_mv mV, out fast $&out_fast_mv mV"
+  end
+  let point = point + 1
+end
 .endc
 .end

@@ -30,19 +30,59 @@ xn_wide8_bottom wide8 VBN src VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
 xr_source src VSS VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA unit current
 
 * Detect the zero-current state
-* Two long PMOS in series with grounded gates pull the detect node up. A chain
-* of PMOS diodes was tried first and stayed off at 1.08 V and -20 C.
-xp_pull1 pull VSS VDD VDD sg13_lv_pmos w=0.15u l=10u    $ weak pull-up, under 50 nA at 1.32 V and 85 C
-xp_pull2 detect VSS pull VDD sg13_lv_pmos w=0.15u l=10u  $ weak pull-up, second half of the length
-xn_sense detect VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom outpulls the pull-up
+* Twenty long PMOS with grounded gates in series pull the detect node up. While
+* the core rests at zero current they hold detect near VDD at every corner, and
+* once it runs they draw under 50 nA. Two grounded-gate devices drew 355 nA at
+* the fast corner; a chain of PMOS diodes left detect at a few hundred mV set by
+* picoampere leakage at the slow corner, where the start depended on the source
+* resistor's value.
+xp_pull1 pull1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u    $ weak pull-up, 200 um in all, so under 50 nA at 1.32 V and 85 C
+xp_pull2 pull2 VSS pull1 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull3 pull3 VSS pull2 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull4 pull4 VSS pull3 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull5 pull5 VSS pull4 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull6 pull6 VSS pull5 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull7 pull7 VSS pull6 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull8 pull8 VSS pull7 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull9 pull9 VSS pull8 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull10 pull10 VSS pull9 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull11 pull11 VSS pull10 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull12 pull12 VSS pull11 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull13 pull13 VSS pull12 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull14 pull14 VSS pull13 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull15 pull15 VSS pull14 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull16 pull16 VSS pull15 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull17 pull17 VSS pull16 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull18 pull18 VSS pull17 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull19 pull19 VSS pull18 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xp_pull20 detect VSS pull19 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
+xn_sense detect VBN VSS VSS sg13_lv_nmos w=1u l=2u    $ quarter of a unit bottom: at 4u its 85 C leakage held a stuck detect at 0.64 V
 
 * Start the core
-xn_start vbp detect VBN VSS sg13_lv_nmos w=1u l=0.5u    $ start-up device
+xn_start vbp detect VBN VSS sg13_lv_nmos w=1u l=0.5u    $ short, drives tens of microamps into VBN while detect is high
 
 * Wire loads
 cw_vbn VBN VSS 4f       $ wire load estimate
 cw_vbp vbp VSS 2f       $ wire load estimate
 cw_src src VSS 2f       $ wire load estimate
-cw_pull pull VSS 1f     $ wire load estimate
+cw_pull1 pull1 VSS 0.5f    $ wire and junction load estimate
+cw_pull2 pull2 VSS 0.5f    $ wire and junction load estimate
+cw_pull3 pull3 VSS 0.5f    $ wire and junction load estimate
+cw_pull4 pull4 VSS 0.5f    $ wire and junction load estimate
+cw_pull5 pull5 VSS 0.5f    $ wire and junction load estimate
+cw_pull6 pull6 VSS 0.5f    $ wire and junction load estimate
+cw_pull7 pull7 VSS 0.5f    $ wire and junction load estimate
+cw_pull8 pull8 VSS 0.5f    $ wire and junction load estimate
+cw_pull9 pull9 VSS 0.5f    $ wire and junction load estimate
+cw_pull10 pull10 VSS 0.5f   $ wire and junction load estimate
+cw_pull11 pull11 VSS 0.5f   $ wire and junction load estimate
+cw_pull12 pull12 VSS 0.5f   $ wire and junction load estimate
+cw_pull13 pull13 VSS 0.5f   $ wire and junction load estimate
+cw_pull14 pull14 VSS 0.5f   $ wire and junction load estimate
+cw_pull15 pull15 VSS 0.5f   $ wire and junction load estimate
+cw_pull16 pull16 VSS 0.5f   $ wire and junction load estimate
+cw_pull17 pull17 VSS 0.5f   $ wire and junction load estimate
+cw_pull18 pull18 VSS 0.5f   $ wire and junction load estimate
+cw_pull19 pull19 VSS 0.5f   $ wire and junction load estimate
 cw_detect detect VSS 1f $ wire load estimate
 .ends beta_multiplier

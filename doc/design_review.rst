@@ -27,18 +27,25 @@ First review
      - Ratios 2, 1, 1, 2, 4 with seven input units on FB, input units near
        4 µm², and a C_FB budget of 0.25 pF (economy) and 0.32 pF (fast).
      - ``loop`` at 100p, both ranges, three corners: ``pole_ratio_*`` with
-       ``fd_*_khz`` beside it. The summed gate capacitance on FB is printed by
-       the amplifier block bench (``cinn_ff``).
+       ``cfb_gates_*_ff`` beside it, the summed gate capacitance of the seven
+       input units on FB from the operating point. Not yet repeated on an
+       extracted core, which does not exist yet (``signoff/pending``).
    * - R2
      - Fast range, slow corner, 1.08 V, OUT = 0.8 V. The two fast-leg switch
        resistances do not cancel, and in economy at 85 C an off switch leaks
        into the 0.75 MΩ node.
      - high
-     - Long-channel split switches, and a RANGE-gated PMOS that pulls the
-       midpoint of the ground-side switch to VDD in economy.
+     - Built differently from the plan: the fast divider is switched at its
+       ground end by one NMOS whose gate sees the full supply (70 Ω at the
+       slow corner and 1.08 V), and its tap joins FB through a link NMOS that
+       carries no DC current, so its resistance adds only to R_th and no two
+       switch resistances need to cancel. In economy the link's source sits
+       at FB with its gate at VSS. There is no midpoint pull-up.
      - ``accuracy`` at every corner with VDD at 1.08 V, printing
-       ``divider_*_mv`` (FB against OUT/2); the divider block bench prints the
-       switch currents and the leakage into FB.
+       ``divider_*_mv`` (FB against OUT/2 over the sweep) and, at IN = 0.1 V,
+       ``divider_*_low_mv``, ``foot_*_na`` (the ground-side switch) and
+       ``link_*_na``. The divider block bench (``benches/feedback_divider.sp``,
+       not in the sign-off configuration) prints the leakage into FB.
    * - R3
      - Economy, 0.1 nF. A voltage probe at FB reads the phase margin 9 to 20
        degrees high and hides the divider pole.
@@ -55,16 +62,23 @@ First review
      - medium
      - A third start case holds VDD at its final value with the core at zero
        current; the row takes the smallest of the three currents.
-     - ``startup`` at every corner, and the planted fault
-       ``tests/faults/no_startup.patch``, which must fail ``spec:startup``.
+     - ``startup`` at every corner: 1 µs and 1 ms ramps, and the held case,
+       which starts from the core at zero current with the start-up's own
+       nodes where an operating point with VBN tied to VSS puts them, and is
+       read after 1 µs. The planted fault ``tests/faults/no_startup.patch``
+       (``[[fault]]``, fails ``spec:startup``) fails the row at tt and slow.
+       At the fast corner leakage at 85 C starts the core within the first
+       microsecond without the start-up device, so the fault cannot fail
+       there, and the finding's "every corner" is not met.
    * - R5
      - ff, 85 C, 1.08 V, fast range, IN = 0.1 V. NMOS diodes sized for economy
        reach 0.56 V of Vgs, so the input devices and M9 leave saturation.
      - high
      - Headroom checked at the slow corner and at the fast corner with 1.08 V,
        and NMOS units with W/L near 1 or more.
-     - ``accuracy`` at the fast corner (VDD 1.08 V), and the amplifier block
-       bench at that crossing, printing Vsd − Vdsat of M1 to M3 and M9.
+     - ``accuracy`` at every corner with VDD at 1.08 V, printing at IN = 0.1 V
+       ``headroom_m1_*_mv`` to ``headroom_m3_*_mv`` and ``headroom_m9_*_mv``,
+       the smaller of the two halves' |Vds| − |Vdsat| for each device.
    * - R6
      - Slow corner, −20 C, 1.08 V, economy. The last-diode mismatch reaches
        α ≈ 0.21, leaving about a one in five chance that three or more of 100
@@ -72,28 +86,37 @@ First review
      - medium to high
      - Ratios 2, 1, 1, 2, 4, an α budget of 0.17 there, and larger M4 to M7
        units.
-     - ``yield`` over 100 fixed-seed samples at the slow corner, printing the
-       smallest I(M8)/Iu per half and range.
+     - ``yield`` over 100 fixed-seed samples at the slow corner, printing
+       ``ratio_m8_<range>_l`` and ``ratio_m8_<range>_r``, the smallest
+       I(M8)/Iu per half and range, beside ``ratio_min_<range>``.
    * - R7
      - Economy, ff, 1.32 V, 85 C. A mirror unit with its gate at VSS still
        carries about a fifth of its current, so economy bias triples.
      - high
      - One RANGE-driven NMOS in series with the common drain of the nine fast
        units.
-     - ``bias_mirrors`` bench at every corner, printing the fast-to-economy
-       tail ratio, which must be 10 within ±10%.
+     - ``bias_mirrors`` bench at every corner, printing ``tail_ratio``, held
+       to 9 to 11 by the project's own row ``tail_ratio`` in
+       ``signoff/balnest.toml``.
    * - R8
      - The resistor drop of the beta multiplier is UT·ln(K), not n·UT·ln(K),
        so the reference came out 23% low.
      - medium
-     - R near 215 kΩ for 0.25 µA.
-     - ``startup`` at the slow corner, ``supply`` at the typical corner.
+     - R near 215 kΩ for 0.25 µA in the plan. The built reference uses
+       about 300 kΩ, because at 215 kΩ the whole buffer drew 9.2 µA and
+       78 µA (``doc/design_notes.md``). The slow corner reads 0.118 µA, and
+       0.107 µA with the resistor 10% longer (one ``startup`` run at slow),
+       so the margin to the row's 0.1 µA is thin.
+     - ``startup`` at the slow corner (``iref_ua``), ``supply`` at the
+       typical corner.
    * - R9
      - Typical corner. With n ≈ 1.37 the first fast-range budget left a 12%
        margin against 66 µA.
      - medium
      - Amplifier 46 µA and bias mirrors 2.0 µA in fast, so 51 µA in all.
-     - ``supply`` at the typical corner in both ranges.
+     - ``supply`` at the typical corner in both ranges, and one recorded run
+       each with the source resistor 10% lower and higher (``doc/design_notes.md``,
+       first note).
 
 Second review
 -------------

@@ -265,6 +265,9 @@ def bench_yield(folder):
         figures[f"gain_{name}_db"] = gain
         figures[f"ratio_min_{name}"] = smallest
         figures[f"ratio_m8_{name}"] = smallest_m8
+        for half in ("l", "r"):
+            figures[f"ratio_m8_{name}_{half}"] = min(
+                ratios[2] for row_range, row_half, _, ratios in rows if row_range == name and row_half == half)
         passed = passed and smallest >= BIASED_SHARE and gain >= MIN_GAIN_DB
     figures["ratio_min"] = min(figures[f"ratio_min_{name}"] for name in RANGES)
     figures["ok"] = 1 if passed else 0

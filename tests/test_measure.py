@@ -285,6 +285,26 @@ def test_yield_fails_on_either_starved_range(tmp_path, economy_m8, fast_m8):
     assert figures["ratio_m8_economy"] == pytest.approx(economy_m8 if economy_m8 < 0.9 else 0.9)
 
 
+@pytest.mark.parametrize("starved_half, other_half", [("l", "r"), ("r", "l")])
+def test_yield_reads_each_half_apart(tmp_path, starved_half, other_half):
+    write_yield_case(tmp_path, 0.5, 0.6)
+    path = tmp_path / "yield_ratios.txt"
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words:
+            # the starved half of the fast range at 0.3, the other at 0.7
+            if words[0] == "fast":
+                words[5] = "0.3" if words[1] == starved_half else "0.7"
+            line = " ".join(words)
+        rows.append(line)
+    path.write_text("\n".join(rows) + "\n")
+    figures = measure.bench_yield(str(tmp_path))
+    assert figures[f"ratio_m8_fast_{starved_half}"] == pytest.approx(0.3)
+    assert figures[f"ratio_m8_fast_{other_half}"] == pytest.approx(0.7)
+    assert figures["ratio_m8_fast"] == pytest.approx(0.3)
+
+
 def test_yield_passes_and_reads_the_gain(tmp_path):
     write_yield_case(tmp_path, 0.5, 0.6)
     figures = measure.bench_yield(str(tmp_path))

@@ -1,0 +1,92 @@
+"""Tests of the README's results-table writer."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import results_table  # noqa: E402
+from results_table import TableError  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+ROWS = [
+    {"name": "gain", "min": 40, "unit": "dB"},
+    {"name": "settle", "max": 60, "unit": "us"},
+    {"name": "ratio", "min": 9, "max": 11},
+]
+
+
+def write_values(folder, lines):
+    path = os.path.join(folder, "values.csv")
+    with open(path, "w") as handle:
+        handle.write(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(41.0, 55.0), (55.0, 41.0)])
+def test_a_lower_limit_takes_the_smallest_in_either_order(tmp_path, first, second):
+    path = write_values(tmp_path, [f"gain,tt cload=100p,{first},dB,schematic",
+                                   f"gain,tt cload=10n,{second},dB,schematic"])
+    text = results_table.table(ROWS[:1], results_table.read_values(path))
+    assert "| gain | ≥ 40 dB | 41 | — | — | schematic |" in text
+
+
+@pytest.mark.parametrize("first, second", [(8.0, 20.0), (20.0, 8.0)])
+def test_an_upper_limit_takes_the_largest_in_either_order(tmp_path, first, second):
+    path = write_values(tmp_path, [f"settle,slow,{first},us,schematic",
+                                   f"settle,slow,{second},us,schematic"])
+    text = results_table.table(ROWS[1:2], results_table.read_values(path))
+    assert "| settle | ≤ 60 us | — | 20 | — | schematic |" in text
+
+
+@pytest.mark.parametrize("first, second", [(9.4, 10.3), (10.3, 9.4)])
+def test_a_band_takes_the_value_furthest_from_its_middle(first, second):
+    assert results_table.worst(ROWS[2], [first, second]) == 9.4
+
+
+def test_each_corner_gets_its_own_column(tmp_path):
+    path = write_values(tmp_path, ["gain,tt,43,dB,schematic", "gain,slow,44,dB,schematic",
+                                   '"gain","fast, sigma of 50 samples",42,dB,schematic'])
+    text = results_table.table(ROWS[:1], results_table.read_values(path))
+    assert "| gain | ≥ 40 dB | 43 | 44 | 42 | schematic |" in text
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    with pytest.raises(TableError, match="no values"):
+        results_table.read_values(str(tmp_path / "values.csv"))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("gain,tt,4x3,dB,schematic", "unreadable value"),
+    ("gain,nowhere,43,dB,schematic", "unknown corner"),
+    ("gain,tt,43,dB", "not 5"),
+])
+def test_a_garbled_values_file_fails(tmp_path, line, message):
+    path = write_values(tmp_path, [line])
+    with pytest.raises(TableError, match=message):
+        results_table.read_values(path)
+
+
+def test_a_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,value\ngain,43\n")
+    with pytest.raises(TableError, match="unexpected header"):
+        results_table.read_values(str(path))
+
+
+def test_the_readme_needs_both_markers():
+    with pytest.raises(TableError, match="markers"):
+        results_table.replace_between_markers("no markers here", "table")
+    text = f"a\n{results_table.BEGIN}\nold\n{results_table.END}\nb\n"
+    new = results_table.replace_between_markers(text, "table")
+    assert "old" not in new and "table" in new and new.startswith("a\n") and new.endswith("b\n")
+
+
+def test_a_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "broken.toml"
+    path.write_text("[[spec]\nname = 'x'\n")
+    with pytest.raises(TableError, match="unreadable TOML"):
+        results_table.read_rows(str(path))
+    with pytest.raises(TableError, match="no such configuration"):
+        results_table.read_rows(str(tmp_path / "absent.toml"))

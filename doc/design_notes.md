@@ -1,0 +1,105 @@
+# Design notes
+
+Each design failure met while building balnest, with its cause and its fix.
+The runs named are the benches of `signoff/balnest.toml`, run one corner at a
+time with `make sim BENCH=name CORNER=corner` unless a note says otherwise.
+
+## Supply current over budget in the first cut
+
+Seen: the first whole buffer drew 9.2 µA in economy and 78 µA in fast at the
+typical corner (`supply`), against limits of 9 µA and 66 µA.
+
+Cause: every bias current scales with the reference current, which the
+source resistor sets, and at the plan's 215 kΩ the reference was too high for
+the mirror ratios used.
+
+Fix: the source resistor went to about 300 kΩ (rhigh, 0.5 µm by 24 µm with
+three bends). `supply` at tt now reads 6.29 µA and 53.7 µA. With the resistor
+10% lower and 10% higher (rhigh lengths 21.55 µm and 26.45 µm, one `supply`
+run each at tt) it reads 6.96 µA and 59.4 µA, and 5.73 µA and 49.0 µA.
+
+## A diode-chain start-up stayed off at the slow corner
+
+Seen: a start-up whose detect node hung from a chain of PMOS diodes left the
+reference at zero current at 1.08 V and −20 C (`startup`, slow).
+
+Cause: each diode drops a threshold, and at the slow corner the chain's drops
+left the detect node below the start device's threshold.
+
+Fix: the pull-up became a chain of long PMOS with grounded gates.
+
+## A start-up bench that could not fail
+
+Seen: with the start-up device removed, the held-supply case still reached its
+full current when read 20 µs after the start.
+
+Cause: the core leaves the zero-current state on leakage alone. With the
+start-up device removed, 1 µs into the held case it carried 0.04 µA at tt,
+about 3 pA at slow and 0.37 µA at fast (`startup` with
+`tests/faults/no_startup.patch` applied).
+
+Fix: the held case is read 1 µs after the start. The planted fault now fails
+the `startup` row at tt and at slow. At the fast corner 85 C leakage starts
+the core within the first microsecond with or without the start-up device, so
+no reading of this bench can tell them apart there; this is a property of the
+circuit at that corner, not of the bench.
+
+## The start-up drew too much current once the core ran
+
+Seen: two grounded-gate PMOS of 10 µm in series drew 288 nA at tt and 355 nA
+at fast once the core ran (`startup`, `startup_idle_na`), against the plan's
+50 nA.
+
+Cause: a grounded-gate pull-up carries its full saturation current whenever the
+sense device holds the detect node low, and 20 µm of length is far too short
+for 50 nA.
+
+Tried: PMOS diodes in front of a shorter grounded-gate chain cut the current
+(two diodes and two 10 µm devices: 3.5 nA at tt, 34 nA at fast), but with the
+core held at zero current the diodes left the detect node where picoampere
+leakage balanced them: 0.48 V at the slow corner, and 0.25 V with the source
+resistor 10% longer, where the held start then read 0.05 µA after 1 µs.
+
+Fix: twenty grounded-gate PMOS of 0.15 µm by 10 µm in series. The `startup`
+bench reads 29 nA at tt, 21 nA at slow and 38 nA at fast, and with the core
+held at zero current the detect node sits at 1.18 V, 1.08 V and 1.14 V. The
+sense device went from a full unit (4 µm) to a quarter unit (1 µm), because at
+85 C the full unit's leakage held a stuck detect node at 0.64 V.
+
+## The held start took over 1 µs at the slow corner
+
+Seen: once the held case started from the start-up's own zero-current state
+rather than from a detect node at VDD, the slow corner read 0.092 µA after
+1 µs, with the two-diode pull-up chain and a 4 µm sense device.
+
+Cause: the sense device matched a core unit, so it turned the start device off
+while the core carried a few percent of its final current, and the core's own
+loop gain had to do the rest at nanoampere currents.
+
+Fix: the quarter-unit sense device (see above) lets the start device carry the
+core further, and the grounded-gate chain holds the detect node near VDD; the
+slow corner reads 0.146 µA after 1 µs.
+
+## The power-up run stopped with the twenty-device chain
+
+Seen: with the twenty-device pull-up chain, `function` at tt stopped 2.8 µs
+into the supply ramp with "timestep too small" at the reference's PMOS gate
+node; the 1 ms ramp benches ran.
+
+Cause, as far as the runs show: the chain's inner nodes carried only their
+devices' own capacitance (one 1 fF estimate sat on the middle node), and
+adding capacitance to them alone made the run go through.
+
+Fix: a 0.5 fF wire and junction load estimate on each inner node of the chain,
+which a drawn chain of this length has in any case. `function` at tt then
+ran and read 2.9 mV.
+
+## A failed measure kept its old value
+
+Seen: while writing the benches, a `meas` that found nothing left the vector
+of an earlier run in place, so the bench printed a plausible figure.
+
+Cause: ngspice keeps a vector's old value when a measure fails.
+
+Fix: every bench sets each measured vector to −1 before its `meas`, so a
+failed measure prints a value that fails its row.
