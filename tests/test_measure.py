@@ -186,10 +186,11 @@ def test_missing_file_fails(tmp_path):
         measure.read_table(str(tmp_path / "absent.txt"), ["time"])
 
 
-def test_garbled_number_fails(tmp_path):
+@pytest.mark.parametrize("bad, message", [("0.x2", "unreadable"), ("nan", "nan")])
+def test_garbled_or_nan_number_fails(tmp_path, bad, message):
     path = tmp_path / "bad.txt"
-    path.write_text("time v(out)\n0 0.1\n1e-6 0.x2\n2e-6 0.3\n")
-    with pytest.raises(MeasureError, match="unreadable"):
+    path.write_text(f"time v(out)\n0 0.1\n1e-6 {bad}\n2e-6 0.3\n")
+    with pytest.raises(MeasureError, match=message):
         measure.read_table(str(path), ["time", "v(out)"])
 
 
@@ -198,13 +199,6 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(out)\n0 0.1\n1e-6 0.2\n2e-6 0.3\n")
     with pytest.raises(MeasureError, match="no column v\\(in\\)"):
         measure.read_table(str(path), ["time", "v(in)"])
-
-
-def test_nan_fails(tmp_path):
-    path = tmp_path / "nan.txt"
-    path.write_text("time v(out)\n0 0.1\n1e-6 nan\n2e-6 0.3\n")
-    with pytest.raises(MeasureError, match="nan"):
-        measure.read_table(str(path), ["time", "v(out)"])
 
 
 def test_command_fails_on_an_empty_folder(tmp_path):
