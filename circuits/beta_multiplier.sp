@@ -35,7 +35,8 @@ xr_source src VSS VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA 
 * once it runs they draw under 50 nA. Two grounded-gate devices drew 355 nA at
 * the fast corner; a chain of PMOS diodes left detect at a few hundred mV set by
 * picoampere leakage at the slow corner, where the start depended on the source
-* resistor's value.
+* resistor's value. The twenty chain lines and their load estimates below are
+* regular lines typed out by a short loop; the rest of this file is hand-written.
 xp_pull1 pull1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u    $ weak pull-up, 200 um in all, so under 50 nA at 1.32 V and 85 C
 xp_pull2 pull2 VSS pull1 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
 xp_pull3 pull3 VSS pull2 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
