@@ -248,6 +248,10 @@ def read_ratios(path):
         count = sum(1 for row in rows if row[0] == name)
         if count != 6:
             raise MeasureError(f"{path}: {count} rows for the {name} range, not 6 (two halves at three levels)")
+        for half in ("l", "r"):
+            count = sum(1 for row in rows if row[0] == name and row[1] == half)
+            if count != 3:
+                raise MeasureError(f"{path}: {count} rows for the {name} range, half {half}, not 3 (three levels)")
     return rows
 
 
@@ -261,13 +265,12 @@ def bench_yield(folder):
         gain = dc_gain_db(complex_column(low, "inn")[0], complex_column(low, "fb")[0],
                           complex_column(low, "outd")[0])
         smallest = min(min(ratios) for row_range, _, _, ratios in rows if row_range == name)
-        smallest_m8 = min(ratios[2] for row_range, _, _, ratios in rows if row_range == name)
         figures[f"gain_{name}_db"] = gain
         figures[f"ratio_min_{name}"] = smallest
-        figures[f"ratio_m8_{name}"] = smallest_m8
         for half in ("l", "r"):
             figures[f"ratio_m8_{name}_{half}"] = min(
                 ratios[2] for row_range, row_half, _, ratios in rows if row_range == name and row_half == half)
+        figures[f"ratio_m8_{name}"] = min(figures[f"ratio_m8_{name}_l"], figures[f"ratio_m8_{name}_r"])
         passed = passed and smallest >= BIASED_SHARE and gain >= MIN_GAIN_DB
     figures["ratio_min"] = min(figures[f"ratio_min_{name}"] for name in RANGES)
     figures["ok"] = 1 if passed else 0

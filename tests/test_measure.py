@@ -324,3 +324,8 @@ def test_yield_rejects_a_short_or_garbled_ratio_file(tmp_path):
     path.write_text("\n".join(lines[:-1] + ["fast r 0.27 1.0 0.9x 0.9"]) + "\n")
     with pytest.raises(MeasureError, match="unreadable number"):
         measure.bench_yield(str(tmp_path))
+    # six fast rows, but all of the left half: the right half has no figure
+    fast_left = [line.replace("fast r ", "fast l ") for line in lines]
+    path.write_text("\n".join(fast_left) + "\n")
+    with pytest.raises(MeasureError, match="fast range, half [lr], not 3"):
+        measure.bench_yield(str(tmp_path))
