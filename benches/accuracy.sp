@@ -41,33 +41,21 @@ echo "divider_fast_mv = $&divider_fast_mv"
 * headroom and divider switches at IN = 0.1 V
 alter vin dc=0.1
 op
-let headroom_m1_economy_mv = 1e3 * min(abs(@n.xeconomy.xamplifier.xm1_l1.nsg13_lv_pmos[vds]) - abs(@n.xeconomy.xamplifier.xm1_l1.nsg13_lv_pmos[vdss]), abs(@n.xeconomy.xamplifier.xm1_r1.nsg13_lv_pmos[vds]) - abs(@n.xeconomy.xamplifier.xm1_r1.nsg13_lv_pmos[vdss]))
-echo "headroom_m1_economy_mv = $&headroom_m1_economy_mv"
-let headroom_m2_economy_mv = 1e3 * min(abs(@n.xeconomy.xamplifier.xm2_l1.nsg13_lv_pmos[vds]) - abs(@n.xeconomy.xamplifier.xm2_l1.nsg13_lv_pmos[vdss]), abs(@n.xeconomy.xamplifier.xm2_r1.nsg13_lv_pmos[vds]) - abs(@n.xeconomy.xamplifier.xm2_r1.nsg13_lv_pmos[vdss]))
-echo "headroom_m2_economy_mv = $&headroom_m2_economy_mv"
-let headroom_m3_economy_mv = 1e3 * min(abs(@n.xeconomy.xamplifier.xm3_l1.nsg13_lv_pmos[vds]) - abs(@n.xeconomy.xamplifier.xm3_l1.nsg13_lv_pmos[vdss]), abs(@n.xeconomy.xamplifier.xm3_r1.nsg13_lv_pmos[vds]) - abs(@n.xeconomy.xamplifier.xm3_r1.nsg13_lv_pmos[vdss]))
-echo "headroom_m3_economy_mv = $&headroom_m3_economy_mv"
-let headroom_m9_economy_mv = 1e3 * min(abs(@n.xeconomy.xamplifier.xm9_l1.nsg13_lv_nmos[vds]) - abs(@n.xeconomy.xamplifier.xm9_l1.nsg13_lv_nmos[vdss]), abs(@n.xeconomy.xamplifier.xm9_r1.nsg13_lv_nmos[vds]) - abs(@n.xeconomy.xamplifier.xm9_r1.nsg13_lv_nmos[vdss]))
-echo "headroom_m9_economy_mv = $&headroom_m9_economy_mv"
-let foot_economy_na = 1e9 * @n.xeconomy.xdivider.xmfoot.nsg13_lv_nmos[ids]
-let link_economy_na = 1e9 * @n.xeconomy.xdivider.xmlink.nsg13_lv_nmos[ids]
-let divider_economy_low_mv = 1e3 * (v(xeconomy.fb) - v(out_economy) / 2)
-echo "foot_economy_na = $&foot_economy_na"
-echo "link_economy_na = $&link_economy_na"
-echo "divider_economy_low_mv = $&divider_economy_low_mv"
-let headroom_m1_fast_mv = 1e3 * min(abs(@n.xfast.xamplifier.xm1_l1.nsg13_lv_pmos[vds]) - abs(@n.xfast.xamplifier.xm1_l1.nsg13_lv_pmos[vdss]), abs(@n.xfast.xamplifier.xm1_r1.nsg13_lv_pmos[vds]) - abs(@n.xfast.xamplifier.xm1_r1.nsg13_lv_pmos[vdss]))
-echo "headroom_m1_fast_mv = $&headroom_m1_fast_mv"
-let headroom_m2_fast_mv = 1e3 * min(abs(@n.xfast.xamplifier.xm2_l1.nsg13_lv_pmos[vds]) - abs(@n.xfast.xamplifier.xm2_l1.nsg13_lv_pmos[vdss]), abs(@n.xfast.xamplifier.xm2_r1.nsg13_lv_pmos[vds]) - abs(@n.xfast.xamplifier.xm2_r1.nsg13_lv_pmos[vdss]))
-echo "headroom_m2_fast_mv = $&headroom_m2_fast_mv"
-let headroom_m3_fast_mv = 1e3 * min(abs(@n.xfast.xamplifier.xm3_l1.nsg13_lv_pmos[vds]) - abs(@n.xfast.xamplifier.xm3_l1.nsg13_lv_pmos[vdss]), abs(@n.xfast.xamplifier.xm3_r1.nsg13_lv_pmos[vds]) - abs(@n.xfast.xamplifier.xm3_r1.nsg13_lv_pmos[vdss]))
-echo "headroom_m3_fast_mv = $&headroom_m3_fast_mv"
-let headroom_m9_fast_mv = 1e3 * min(abs(@n.xfast.xamplifier.xm9_l1.nsg13_lv_nmos[vds]) - abs(@n.xfast.xamplifier.xm9_l1.nsg13_lv_nmos[vdss]), abs(@n.xfast.xamplifier.xm9_r1.nsg13_lv_nmos[vds]) - abs(@n.xfast.xamplifier.xm9_r1.nsg13_lv_nmos[vdss]))
-echo "headroom_m9_fast_mv = $&headroom_m9_fast_mv"
-let foot_fast_na = 1e9 * @n.xfast.xdivider.xmfoot.nsg13_lv_nmos[ids]
-let link_fast_na = 1e9 * @n.xfast.xdivider.xmlink.nsg13_lv_nmos[ids]
-let divider_fast_low_mv = 1e3 * (v(xfast.fb) - v(out_fast) / 2)
-echo "foot_fast_na = $&foot_fast_na"
-echo "link_fast_na = $&link_fast_na"
-echo "divider_fast_low_mv = $&divider_fast_low_mv"
+foreach range economy fast
+  let headroom_mv = 1e3 * min(abs(@n.x{$range}.xamplifier.xm1_l1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm1_l1.nsg13_lv_pmos[vdss]), abs(@n.x{$range}.xamplifier.xm1_r1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm1_r1.nsg13_lv_pmos[vdss]))
+  echo "headroom_m1_{$range}_mv = $&headroom_mv"
+  let headroom_mv = 1e3 * min(abs(@n.x{$range}.xamplifier.xm2_l1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm2_l1.nsg13_lv_pmos[vdss]), abs(@n.x{$range}.xamplifier.xm2_r1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm2_r1.nsg13_lv_pmos[vdss]))
+  echo "headroom_m2_{$range}_mv = $&headroom_mv"
+  let headroom_mv = 1e3 * min(abs(@n.x{$range}.xamplifier.xm3_l1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm3_l1.nsg13_lv_pmos[vdss]), abs(@n.x{$range}.xamplifier.xm3_r1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm3_r1.nsg13_lv_pmos[vdss]))
+  echo "headroom_m3_{$range}_mv = $&headroom_mv"
+  let headroom_mv = 1e3 * min(abs(@n.x{$range}.xamplifier.xm9_l1.nsg13_lv_nmos[vds]) - abs(@n.x{$range}.xamplifier.xm9_l1.nsg13_lv_nmos[vdss]), abs(@n.x{$range}.xamplifier.xm9_r1.nsg13_lv_nmos[vds]) - abs(@n.x{$range}.xamplifier.xm9_r1.nsg13_lv_nmos[vdss]))
+  echo "headroom_m9_{$range}_mv = $&headroom_mv"
+  let switch_na = 1e9 * @n.x{$range}.xdivider.xmfoot.nsg13_lv_nmos[ids]
+  echo "foot_{$range}_na = $&switch_na"
+  let switch_na = 1e9 * @n.x{$range}.xdivider.xmlink.nsg13_lv_nmos[ids]
+  echo "link_{$range}_na = $&switch_na"
+  let divider_low_mv = 1e3 * (v(x{$range}.fb) - v(out_{$range}) / 2)
+  echo "divider_{$range}_low_mv = $&divider_low_mv"
+end
 .endc
 .end
