@@ -102,7 +102,7 @@ While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one corner.
 
 | Folder | Contents |
 |---|---|
-| circuits | one subcircuit a block, and the top level `balnest`; each device carries the reason for its size, and a file's comments say where regular lines were typed out by a loop |
+| circuits | one subcircuit a block, and the top level `balnest`; each device carries the reason for its size; a comment in `beta_multiplier` says which of its regular lines a short loop typed out |
 | benches | the ngspice testbenches that `signoff/balnest.toml` runs |
 | scripts | the measurements that the benches hand their data to, and set-up |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
