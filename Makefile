@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results clean
+.PHONY: setup demo test unit signoff sim results crossings clean
 
 # install the Python packages into a local environment
 setup:
@@ -35,6 +35,10 @@ sim:
 # the README's table of results, from the last signoff run
 results:
 	$(PYTHON) scripts/results_table.py
+
+# every row at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -57,5 +57,15 @@ foreach range economy fast
   let divider_low_mv = 1e3 * (v(x{$range}.fb) - v(out_{$range}) / 2)
   echo "divider_{$range}_low_mv = $&divider_low_mv"
 end
+
+* output mirror and tails at IN = 0.4 V
+alter vin dc=0.4
+op
+foreach range economy fast
+  let headroom_mv = 1e3 * (abs(@n.x{$range}.xamplifier.xm10_o1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xm10_o1.nsg13_lv_pmos[vdss]))
+  echo "headroom_m10_{$range}_mv = $&headroom_mv"
+  let headroom_mv = 1e3 * min(abs(@n.x{$range}.xamplifier.xtail_l1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xtail_l1.nsg13_lv_pmos[vdss]), abs(@n.x{$range}.xamplifier.xtail_r1.nsg13_lv_pmos[vds]) - abs(@n.x{$range}.xamplifier.xtail_r1.nsg13_lv_pmos[vdss]))
+  echo "headroom_tail_{$range}_mv = $&headroom_mv"
+end
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * supply, range pins and the input steps
 vdd vdd 0 {vdd}
-vin in 0 pwl(0 0.225 20u 0.225 20.1u 0.375 720u 0.375 720.1u 0.225 1420u 0.225 1420.1u 0.235 1620u 0.235)
+vin in 0 pwl(0 0.225 20u 0.225 20.1u 0.375 720u 0.375 720.1u 0.225 1420u 0.225)
 rrange_economy range_economy 0 10k
 vrange rangehigh 0 {vdd}
 rrange_fast rangehigh range_fast 10k
@@ -27,7 +27,7 @@ if abs(v(out_economy) - 0.45) gt 0.05 or abs(v(out_fast) - 0.45) gt 0.05
   echo "settle: operating point is off its target, no figures"
   quit 1
 end
-tran 0.1u 1620u 0 0.2u
+tran 0.1u 1420u 0 0.2u
 wrdata settle.txt v(in) v(out_economy) v(out_fast)
 .endc
 .end

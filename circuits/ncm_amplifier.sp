@@ -11,28 +11,28 @@ xtail_l6 tail_l VBT VDD VDD sg13_lv_pmos w=8u l=2u $ same unit as the VBT diode
 xtail_l7 tail_l VBT VDD VDD sg13_lv_pmos w=8u l=2u $ same unit as the VBT diode
 
 * Left input sub-devices
-xm1_l1 gate4_l INN tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm1_l2 gate4_l INN tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm2_l1 gate6_l INP tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm2_l2 gate6_l INP tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm3_l1 gate8_l INN tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm3_l2 gate8_l INN tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm3_l3 gate8_l INN tail_l VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
+xm1_l1 gate4_l INN tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm1_l2 gate4_l INN tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm2_l1 gate6_l INP tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm2_l2 gate6_l INP tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm3_l1 gate8_l INN tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm3_l2 gate8_l INN tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm3_l3 gate8_l INN tail_l VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
 
 * Left nested mirrors
-* The M9 units carry 1.4 to 1.5 times the M8 current at mid-supply, because
-* their higher Vds raises the weak-inversion current of this short channel.
+* The M9 units carry more than the M8 current at mid-supply, because
+* their higher Vds raises their weak-inversion current.
 xm4_l1 gate4_l gate4_l VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm4_l2 gate4_l gate4_l VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm5_l1 gate6_l gate4_l VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm6_l1 gate6_l gate6_l VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm7_l1 gate8_l gate6_l VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm7_l2 gate8_l gate6_l VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
-xm8_l1 gate8_l gate8_l VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_l1 gate10 gate8_l VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_l2 gate10 gate8_l VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_l3 gate10 gate8_l VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_l4 gate10 gate8_l VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
+xm8_l1 gate8_l gate8_l VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_l1 gate10 gate8_l VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_l2 gate10 gate8_l VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_l3 gate10 gate8_l VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_l4 gate10 gate8_l VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
 
 * Right tail
 xtail_r1 tail_r VBT VDD VDD sg13_lv_pmos w=8u l=2u $ same unit as the VBT diode
@@ -44,13 +44,13 @@ xtail_r6 tail_r VBT VDD VDD sg13_lv_pmos w=8u l=2u $ same unit as the VBT diode
 xtail_r7 tail_r VBT VDD VDD sg13_lv_pmos w=8u l=2u $ same unit as the VBT diode
 
 * Right input sub-devices
-xm1_r1 gate4_r INP tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm1_r2 gate4_r INP tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm2_r1 gate6_r INN tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm2_r2 gate6_r INN tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm3_r1 gate8_r INP tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm3_r2 gate8_r INP tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
-xm3_r3 gate8_r INP tail_r VDD sg13_lv_pmos w=5u l=0.8u $ 4 um2 keeps FB load low
+xm1_r1 gate4_r INP tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm1_r2 gate4_r INP tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm2_r1 gate6_r INN tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm2_r2 gate6_r INN tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm3_r1 gate8_r INP tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm3_r2 gate8_r INP tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
+xm3_r3 gate8_r INP tail_r VDD sg13_lv_pmos w=4u l=0.6u $ 2.4 um2 keeps FB load low, W/L 6.7 keeps tail headroom at IN = 0.4 V
 
 * Right nested mirrors
 xm4_r1 gate4_r gate4_r VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
@@ -59,21 +59,21 @@ xm5_r1 gate6_r gate4_r VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W
 xm6_r1 gate6_r gate6_r VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm7_r1 gate8_r gate6_r VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
 xm7_r2 gate8_r gate6_r VSS VSS sg13_lv_nmos w=4u l=4u $ 16 um2 for matching at W/L 1
-xm8_r1 gate8_r gate8_r VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_r1 OUT gate8_r VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_r2 OUT gate8_r VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_r3 OUT gate8_r VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
-xm9_r4 OUT gate8_r VSS VSS sg13_lv_nmos w=4u l=2.2u $ 9 um2 pole, W/L 1.8 for headroom
+xm8_r1 gate8_r gate8_r VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_r1 OUT gate8_r VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_r2 OUT gate8_r VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_r3 OUT gate8_r VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
+xm9_r4 OUT gate8_r VSS VSS sg13_lv_nmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.2 V, long for output resistance
 
 * Output mirror
-xm10_d1 gate10 gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_d2 gate10 gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_d3 gate10 gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_d4 gate10 gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_o1 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_o2 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_o3 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
-xm10_o4 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
+xm10_d1 gate10 gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_d2 gate10 gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_d3 gate10 gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_d4 gate10 gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_o1 OUT gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_o2 OUT gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_o3 OUT gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
+xm10_o4 OUT gate10 VDD VDD sg13_lv_pmos w=8u l=3u $ W/L 2.7 for headroom at OUT = 0.8 V, long for output resistance
 
 * Wire loads
 cw_tail_l tail_l VSS 3f $ wire load estimate

@@ -187,7 +187,7 @@ def bench_loop(folder):
 
 
 SETTLE_STEPS = {"up": (20e-6, 720e-6), "down": (720e-6, 1420e-6)}
-SMALL_STEP = (1420e-6, 1620e-6)
+SMALL_STEPS = {"up": (20e-6, 120e-6), "down": (120e-6, 220e-6)}
 
 
 def bench_settle(folder):
@@ -197,7 +197,16 @@ def bench_settle(folder):
         out = table[f"v(out_{name})"]
         times = [settling_time(table["time"], out, start, end) for start, end in SETTLE_STEPS.values()]
         figures[f"settle_{name}_us"] = 1e6 * max(times)
-        figures[f"overshoot_{name}_pct"] = overshoot_percent(table["time"], out, *SMALL_STEP)
+    return figures
+
+
+def bench_overshoot(folder):
+    table = read_table(os.path.join(folder, "overshoot.txt"), ["time", "v(in)", "v(out_economy)", "v(out_fast)"])
+    figures = {}
+    for name in RANGES:
+        out = table[f"v(out_{name})"]
+        peaks = [overshoot_percent(table["time"], out, start, end) for start, end in SMALL_STEPS.values()]
+        figures[f"overshoot_{name}_pct"] = max(peaks)
     return figures
 
 
@@ -277,7 +286,7 @@ def bench_yield(folder):
     return figures
 
 
-BENCHES = {"loop": bench_loop, "settle": bench_settle, "yield": bench_yield, "function": bench_function,
+BENCHES = {"loop": bench_loop, "settle": bench_settle, "overshoot": bench_overshoot, "yield": bench_yield, "function": bench_function,
            "function_long": bench_function}
 
 

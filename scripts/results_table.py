@@ -45,7 +45,7 @@ def read_rows(config):
     return rows
 
 
-def read_values(path):
+def read_values(path, corners=CORNERS):
     """Rows of (row, corner, value, unit, netlist) from signoff's values.csv."""
     if not os.path.isfile(path):
         raise TableError(f"{path}: no values (has `signoff run {CONFIG}` run?)")
@@ -60,7 +60,7 @@ def read_values(path):
                 raise TableError(f"{path}:{number}: {len(record)} fields, not 5")
             name, where, value, unit, netlist = record
             corner = where.replace(",", " ").split()[0] if where.strip() else ""
-            if corner not in CORNERS:
+            if corner not in corners:
                 raise TableError(f"{path}:{number}: unknown corner in '{where}'")
             try:
                 number_value = float(value)
@@ -81,6 +81,10 @@ def worst(row, numbers):
     return max(numbers)
 
 
+def meets(row, number):
+    return row.get("min", number) <= number <= row.get("max", number)
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -90,14 +94,19 @@ def limit_text(row):
     return f"≤ {row['max']:g}{unit}"
 
 
-def table(rows, values):
-    lines = ["| Row | Limit | tt | slow | fast | From |", "|---|---|---|---|---|---|"]
+def table(rows, values, corners=CORNERS, mark_misses=False):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | From |", "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
         mine = [value for value in values if value[0] == row["name"]]
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             numbers = [value[2] for value in mine if value[1] == corner]
-            cells.append(f"{worst(row, numbers):.4g}" if numbers else "—")
+            if not numbers:
+                cells.append("—")
+                continue
+            figure = worst(row, numbers)
+            miss = mark_misses and not meets(row, figure)
+            cells.append(f"**{figure:.4g}** (miss)" if miss else f"{figure:.4g}")
         sources = sorted({value[4] for value in mine})
         source = ", ".join(sources) if sources else "no figure yet"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

@@ -128,15 +128,13 @@ def test_gain_error_takes_the_largest_in_either_order():
 # Bench post scripts
 
 def write_settle_case(folder, up_tau, down_tau):
-    time = np.linspace(0, 1620e-6, 32401)
+    time = np.linspace(0, 1420e-6, 28401)
     columns = {"time": time, "v(in)": np.full_like(time, 0.3)}
     for name in measure.RANGES:
         value = np.full_like(time, 0.45)
         (up_start, up_end), (down_start, down_end) = measure.SETTLE_STEPS.values()
         value = np.where(time >= up_start, first_order_step(time, up_start, 0.45, 0.75, up_tau), value)
         value = np.where(time >= down_start, first_order_step(time, down_start, 0.75, 0.45, down_tau), value)
-        small_start = measure.SMALL_STEP[0]
-        value = np.where(time >= small_start, first_order_step(time, small_start, 0.45, 0.47, 2e-6), value)
         columns[f"v(out_{name})"] = value
     write_table(os.path.join(folder, "settle.txt"), columns)
 
@@ -146,7 +144,51 @@ def test_settle_bench_takes_the_slower_step(tmp_path, up_tau, down_tau):
     write_settle_case(tmp_path, up_tau, down_tau)
     figures = measure.bench_settle(str(tmp_path))
     assert figures["settle_fast_us"] == pytest.approx(1e6 * 10e-6 * math.log(100), rel=0.01)
-    assert figures["overshoot_economy_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["settle_economy_us"] == pytest.approx(1e6 * 10e-6 * math.log(100), rel=0.01)
+
+
+def ringing_step(time, start, before, after, tau, period):
+    rising = np.clip(time - start, 0, None)
+    ring = np.exp(-rising / tau) * np.cos(2 * np.pi * rising / period)
+    return np.where(time < start, before, after + (before - after) * ring)
+
+
+def write_overshoot_case(folder, up_ring, down_ring):
+    time = np.linspace(0, 220e-6, 44001)
+    columns = {"time": time, "v(in)": np.full_like(time, 0.25)}
+    (up_start, _), (down_start, _) = measure.SMALL_STEPS.values()
+    for name in measure.RANGES:
+        value = np.full_like(time, 0.5)
+        value = np.where(time >= up_start, ringing_step(time, up_start, 0.5, 0.51, up_ring, 2e-6), value)
+        value = np.where(time >= down_start, ringing_step(time, down_start, 0.51, 0.5, down_ring, 2e-6), value)
+        columns[f"v(out_{name})"] = value
+    write_table(os.path.join(folder, "overshoot.txt"), columns)
+
+
+@pytest.mark.parametrize("up_ring, down_ring", [(0.4e-6, 1e-9), (1e-9, 0.4e-6)])
+def test_overshoot_bench_takes_the_larger_peak(tmp_path, up_ring, down_ring):
+    write_overshoot_case(tmp_path, up_ring, down_ring)
+    figures = measure.bench_overshoot(str(tmp_path))
+    # the ring -exp(-t/tau)cos(wt) peaks where tan(wt) = -1/(w tau)
+    omega, tau = 2 * math.pi / 2e-6, 0.4e-6
+    peak = (math.pi - math.atan(1 / (omega * tau))) / omega
+    expected = -100 * math.exp(-peak / tau) * math.cos(omega * peak)
+    assert expected == pytest.approx(10.97, abs=0.01)
+    assert figures["overshoot_fast_pct"] == pytest.approx(expected, rel=0.02)
+    assert figures["overshoot_economy_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_overshoot_bench_ignores_an_undershoot(tmp_path):
+    time = np.linspace(0, 220e-6, 44001)
+    (up_start, _), (down_start, _) = measure.SMALL_STEPS.values()
+    # an output that falls below its start before rising is no overshoot
+    dip = np.where((time > up_start) & (time < up_start + 1e-6), -0.002, 0.0)
+    value = np.where(time > up_start, 0.51, 0.5) + dip
+    value = np.where(time > down_start, 0.5, value)
+    columns = {"time": time, "v(in)": np.full_like(time, 0.25), "v(out_economy)": value, "v(out_fast)": value}
+    write_table(os.path.join(tmp_path, "overshoot.txt"), columns)
+    figures = measure.bench_overshoot(str(tmp_path))
+    assert figures["overshoot_fast_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def write_loop_case(folder, name, pole2):
