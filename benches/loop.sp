@@ -72,6 +72,13 @@ foreach range economy fast
   wrdata loop_dc_{$range}.txt real(inn) imag(inn) real(fb) imag(fb) real(outd) imag(outd)
 end
 
+* FB node capacitance, gates and wiring, from the gate-side current at 1 MHz
+ac lin 1 1meg 1meg
+foreach range economy fast
+  let cfb_ff = 1e15 * imag(-i(vinjfb_{$range}) / v(inn_{$range})) / (2 * pi * frequency)
+  echo "cfb_node_{$range}_ff = $&cfb_ff"
+end
+
 * sweep from the output injection
 alter @vinjfb_economy[acmag] = 0
 alter @vinjfb_fast[acmag] = 0
