@@ -142,3 +142,54 @@ Second review
      - ``tests/test_measure.py::test_loop_probe_on_a_known_network`` reads
        38.29 dB and 46.69 dB on the two cases of the review, where a single
        break reads 40.3 dB and 51.1 dB. ``loop`` uses the same probe.
+
+Review of the first landed design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N3
+     - Economy, 0.1 nF, OUT at 0.8 V. The divider-pole ratio read 5.52 at
+       tt and 5.38 with ff transistors against wcs resistors, too close to
+       5 for extraction to leave it met.
+     - medium
+     - Input units of 4 µm by 0.6 µm, which cut the gate capacitance on FB
+       from 87 fF to 49 fF. The economy ratio reads at least 7 on the
+       schematic at every corner, output level and crossing.
+     - ``loop`` at 0.1 nF with IN at 0.1 V, mid-supply and 0.4 V, held by
+       the rows ``divider_pole_*`` and the project's own
+       ``divider_pole_*_ends``, with the core extracted; it prints
+       ``cfb_node_*_ff``, the FB node capacitance with its wiring, beside
+       them. ``doc/crossings.md`` (``make crossings``) holds the schematic
+       figures at every crossing.
+   * - N4
+     - ff, 85 C, 1.08 V, fast range. M9 had 21.9 mV of Vds − Vdsat at
+       OUT = 0.2 V and M10 33 mV at OUT = 0.8 V, and the gain read 38.7 dB
+       and 39.8 dB at those ends.
+     - medium
+     - M8, M9 and M10 units of 8 µm by 3 µm (W/L 2.7). The fast-range gain
+       at OUT = 0.2 V stays at 39.0 dB against the project's own 40 dB after
+       three recorded attempts (``doc/design_notes.md``), and is listed in
+       ``signoff/pending``.
+     - ``accuracy`` with VDD at 1.08 V at every corner, held by the
+       project's own rows ``headroom_m9_*``, ``headroom_m10_*`` and
+       ``headroom_tail_*`` (at least 30 mV, about one thermal voltage at
+       85 C), and ``loop`` with VDD at 1.08 V and IN at 0.1 V and 0.4 V,
+       held by ``gain_*_ends``.
+   * - N5
+     - The small step of ``settle`` went into 1 nF, where the margin is
+       about 89 degrees, so its overshoot could not show a margin problem
+       at 0.1 nF.
+     - low
+     - A bench of its own, ``overshoot``, steps the output by 10 mV into
+       0.1 nF in each range, up and back.
+     - The project's own rows ``overshoot_fast`` and ``overshoot_economy``,
+       at most 8.8%, the overshoot of a two-pole loop with 60 degrees of
+       margin, at every corner.

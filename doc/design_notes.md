@@ -103,3 +103,60 @@ Cause: ngspice keeps a vector's old value when a measure fails.
 
 Fix: every bench sets each measured vector to −1 before its `meas`, so a
 failed measure prints a value that fails its row.
+
+## The economy divider-pole ratio had too little margin for layout
+
+Seen: with the output at 0.8 V and 0.1 nF, `divider_pole_economy` read 5.52
+at tt and 5.31 with ff transistors against wcs resistors at 1.32 V (`loop`
+with `vin` at 0.4 V at the tt corner and at the ff_wcs crossing), against a
+limit of 5 that the extracted core must still meet.
+
+Cause: the FB node carried about 190 fF at tt, of which the seven input units
+on FB gave 87 fF of gate capacitance and the divider about 50 fF. The ratio
+times the gain is bounded by 4·C_L/(β·C_FB), so only a smaller C_FB buys the
+ratio without losing gain.
+
+Fix: the input units went from 5 µm by 0.8 µm to 4 µm by 0.6 µm (2.4 µm²).
+The gate capacitance on FB fell to 49 fF, and the economy ratio at OUT = 0.8 V
+reads 7.09 at tt and 8.07 at ff_wcs. A 3 µm by 0.8 µm unit gave 8.10 at tt but
+left the tails with 23.5 mV of Vsd − Vdsat at IN = 0.4 V at the fast_low
+crossing, and the W/L of 6.7 gives 60 mV there. The offset sigma moved from
+0.94 mV and 1.91 mV to 1.01 mV and 1.96 mV (`offset`, 50 samples at tt, with
+3 µm by 0.8 µm units), because the NMOS mirrors dominate it.
+
+## The output stage sat at the edge of saturation at 1.08 V and 85 C
+
+Seen: at ff, 85 C and 1.08 V in the fast range, Vds − Vdsat of the right M9
+was 25 mV at OUT = 0.2 V and that of M10 33 mV at OUT = 0.8 V (`accuracy` and
+the core's own bench at the fast_low crossing), and the open-loop gain read
+38.7 dB and 39.8 dB at those ends.
+
+Cause: the M9 and M10 units (W/L 1.8 and 2) ran near moderate inversion at
+3.8 µA, so their Vdsat was about 175 mV.
+
+Fix: M8, M9 and M10 units of 8 µm by 3 µm (W/L 2.7). At the fast_low crossing
+the margins read 33.6 mV (M9), 49.5 mV (M10) and 60.4 mV (tails). The last
+mirror pole stays at 13 MHz against a crossover of 1.1 MHz.
+
+Still missed: the fast-range gain at OUT = 0.2 V with VDD at 1.08 V at the
+fast corner reads 39.0 dB against the project's own bar of 40 dB
+(`gain_fast_ends`). Three recorded attempts, each a `loop` run at the fast_low
+crossing with the input units of 5 µm by 0.8 µm:
+
+| Attempt | M8/M9 unit | M10 unit | Gain at OUT = 0.2 V | Gain at OUT = 0.8 V | M9 margin | Last mirror pole |
+|---|---|---|---|---|---|---|
+| first cut | 4 µm by 2.2 µm | 4 µm by 2 µm | 38.7 dB | 39.8 dB | 25 mV | 28.7 MHz |
+| wider | 8 µm by 2.2 µm | 8 µm by 2 µm | 38.0 dB | 40.2 dB | 45 mV | 21.5 MHz |
+| longer | 8 µm by 4 µm | 8 µm by 3 µm | 39.5 dB | 41.4 dB | 27 mV | 8.4 MHz |
+| chosen | 8 µm by 3 µm | 8 µm by 3 µm | 39.0 dB | 40.6 dB | 36 mV | 13.2 MHz |
+
+The analysis behind them: at OUT = 0.2 V the four right M9 units give
+104 kΩ, against 2.6 MΩ for M10 and 300 kΩ for the fast divider, so M9 sets
+the gain. One NMOS unit at 4.7 µA and 85 C has a drain conductance of 1.9 µS
+at L = 1.5 µm and still 1.1 µS at L = 8 µm (W/L 2.7 held), so length buys
+little, while a smaller W/L lowers the conductance (0.75 µS at W/L 0.33) only
+by raising Vdsat past the 0.2 V that OUT leaves. Wider units gain headroom
+and lose output resistance. The longer unit reaches 39.5 dB but puts the last
+mirror pole at 7.6 times the crossover, under the 8 times that the plan
+keeps. The accuracy row, which the gain at the ends serves, reads 7.5 mV at
+the fast_low crossing against 20 mV.
