@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results clean
+.PHONY: setup demo test unit signoff sim results layout layout-png clean
 
 # install the Python packages into a local environment
 setup:
@@ -31,6 +31,17 @@ BENCH ?= loop
 CORNER ?= tt
 sim:
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
+
+# the drawn amplifier core, build/gds/ncm_amplifier.gds, and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	@rm -f build/gds/ncm_amplifier.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncm_amplifier.tcl < /dev/null
+	@test -s build/gds/ncm_amplifier.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/ncm_amplifier.gds doc/ncm_amplifier_layout.png
 
 # the README's table of results, from the last signoff run
 results:

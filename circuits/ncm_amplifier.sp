@@ -75,18 +75,4 @@ xm10_o2 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
 xm10_o3 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
 xm10_o4 OUT gate10 VDD VDD sg13_lv_pmos w=4u l=2u $ long for output resistance
 
-* Wire loads
-cw_tail_l tail_l VSS 3f $ wire load estimate
-cw_gate4_l gate4_l VSS 2f $ wire load estimate
-cw_gate6_l gate6_l VSS 2f $ wire load estimate
-cw_gate8_l gate8_l VSS 3f $ wire load estimate
-cw_tail_r tail_r VSS 3f $ wire load estimate
-cw_gate4_r gate4_r VSS 2f $ wire load estimate
-cw_gate6_r gate6_r VSS 2f $ wire load estimate
-cw_gate8_r gate8_r VSS 3f $ wire load estimate
-cw_gate10 gate10 VSS 3f $ wire load estimate
-cw_out OUT VSS 3f $ wire load estimate
-cw_inp INP VSS 3f $ wire load estimate
-cw_inn INN VSS 3f $ wire load estimate
-
 .ends ncm_amplifier
