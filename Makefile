@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results crossings clean
+.PHONY: setup demo test unit signoff sim results gds layout layout-png crossings clean
 
 # install the Python packages into a local environment
 setup:
@@ -20,7 +20,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -31,6 +31,23 @@ BENCH ?= loop
 CORNER ?= tt
 sim:
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
+
+# the drawn amplifier core, build/gds/ncm_amplifier.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+gds:
+	@rm -f build/gds/ncm_amplifier.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncm_amplifier.tcl < /dev/null
+	@test -s build/gds/ncm_amplifier.gds
+
+# its extraction, with the schematic's device names for the benches' probes
+layout: gds
+	@rm -f build/extracted/ncm_amplifier.spice build/extracted/ncm_amplifier_named.spice
+	signoff extract signoff/ncm_amplifier.toml ncm_amplifier
+	$(PYTHON) scripts/name_devices.py build/extracted/ncm_amplifier.spice circuits/ncm_amplifier.sp build/extracted/ncm_amplifier_named.spice
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/ncm_amplifier.gds doc/ncm_amplifier_layout.png
 
 # the README's table of results, from the last signoff run
 results:
