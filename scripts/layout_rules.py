@@ -28,15 +28,16 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-# Wide-line space rules, as in the kit's KLayout DRC deck (Metal1 5.16, Metaln 5.17, TopMetal2 5.25).
+# Wide-line space rules, named and valued as in the kit's KLayout DRC deck (Metal1 5.16, Metaln 5.17,
+# TopMetal2 5.25).
 # Layer, rule, width above, parallel run above, required space and neighbour reach, in um.
 WIDE_RULES = [
     ("Metal1", "M1.e", 0.3, 1.0, 0.22, 5.0),
     ("Metal1", "M1.f", 10.0, 10.0, 0.6, 5.0),
 ] + [
-    (metal, rule, width, run, space, 5.0)
-    for metal in ("Metal2", "Metal3", "Metal4", "Metal5")
-    for rule, width, run, space in (("Mn.e", 0.39, 1.0, 0.24), ("Mn.f", 10.0, 10.0, 0.6))
+    (f"Metal{n}", f"M{n}.{rule}", width, run, space, 5.0)
+    for n in (2, 3, 4, 5)
+    for rule, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.6))
 ] + [
     ("TopMetal2", "TM2.bR", 5.0, 50.0, 5.0, 20.0),
 ]

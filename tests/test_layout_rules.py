@@ -330,7 +330,7 @@ def test_layers_and_rules_match_the_kit():
     with open(os.path.join(KLAYOUT_TECH, "drc", "rule_decks", "sg13g2_tech_default.json")) as handle:
         values = json.load(handle)["drc_rules"]
     for layer, rule, width, run_length, space, _ in layout_rules.WIDE_RULES:
-        key = rule.replace(".", "_")
+        key = re.sub(r"^M[2-5]\.", "Mn.", rule).replace(".", "_")
         assert values[f"{key}_w"] == width, rule
         assert values[f"{key}_cr"] == run_length, rule
         assert values[key] == space, rule
