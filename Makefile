@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results gds layout layout-png crossings clean
+.PHONY: setup demo test unit signoff sim results gds layout layout-png rules crossings clean
 
 # install the Python packages into a local environment
 setup:
@@ -15,7 +15,7 @@ demo:
 	@grep -E '^(in|outside:) ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
 
 # project tests, then sign-off on every configuration
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -45,6 +45,10 @@ layout: gds
 	@rm -f build/extracted/ncm_amplifier.spice build/extracted/ncm_amplifier_named.spice
 	signoff extract signoff/ncm_amplifier.toml ncm_amplifier
 	$(PYTHON) scripts/name_devices.py build/extracted/ncm_amplifier.spice circuits/ncm_amplifier.sp build/extracted/ncm_amplifier_named.spice
+
+# LU.b tie distance and wide-metal spacing of the drawn core
+rules: gds
+	$(PYTHON) scripts/layout_rules.py build/gds/ncm_amplifier.gds ncm_amplifier
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/ncm_amplifier.gds doc/ncm_amplifier_layout.png

@@ -17,6 +17,12 @@ if ! command -v signoff >/dev/null; then
   echo "setup: the sign-off command 'signoff' is not on PATH; it comes with the machine and cannot be installed here" >&2
   exit 1
 fi
+for tool in magic netgen klayout; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "setup: $tool is not on PATH; the layout flow uses the machine's own build, which Debian's package does not replace" >&2
+    exit 1
+  fi
+done
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice" ]; then
   echo "setup: no IHP SG13G2 kit under ${PDK_ROOT:-/opt/pdk}" >&2
   exit 1
