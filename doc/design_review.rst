@@ -26,10 +26,11 @@ First review
      - high
      - Ratios 2, 1, 1, 2, 4 with seven input units on FB, input units near
        4 µm², and a C_FB budget of 0.25 pF (economy) and 0.32 pF (fast).
-     - ``loop`` at 100p, both ranges, three corners: ``pole_ratio_*`` with
-       ``cfb_gates_*_ff`` beside it, the summed gate capacitance of the seven
-       input units on FB from the operating point. Not yet repeated on an
-       extracted core, which does not exist yet (``signoff/pending``).
+     - ``loop`` at 100p, both ranges, three corners, with the core
+       extracted: ``pole_ratio_*`` with ``cfb_gates_*_ff`` beside it, the
+       summed gate capacitance of the seven input units on FB from the
+       operating point, and ``cfb_node_*_ff``, the whole FB node with the
+       core's wiring, from the gate-side current at 1 MHz.
    * - R2
      - Fast range, slow corner, 1.08 V, OUT = 0.8 V. The two fast-leg switch
        resistances do not cancel, and in economy at 85 C an off switch leaks

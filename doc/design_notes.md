@@ -160,3 +160,32 @@ and lose output resistance. The longer unit reaches 39.5 dB but puts the last
 mirror pole at 7.6 times the crossover, under the 8 times that the plan
 keeps. The accuracy row, which the gain at the ends serves, reads 7.5 mV at
 the fast_low crossing against 20 mV.
+
+## The first drawn core failed LU.a
+
+Seen: the first `signoff run signoff/ncm_amplifier.toml` found P+ areas in the
+tail and input rows more than 20 µm from a well tie (the kit deck's LU.a), with
+the NWell ties only in the ring around the PMOS array.
+
+Cause: the tail and input rows are about 40 µm wide, so their middles lay too
+far from the ring.
+
+Fix: two NWell tie strips cross the channels between the tail and input rows.
+DRC then passed.
+
+## The benches could not probe the extracted core
+
+Seen: with the layout key on `ncm_amplifier`, `yield` failed in every sample
+("no such device n.xamplifier_economy.xtail_l1.nsg13_lv_pmos") and `loop` gave
+no figures.
+
+Cause: the extraction numbers its devices (X0 to X73) in an order that changes
+with the layout, so the instance names that the benches probe are gone.
+
+Fix: `make layout` renames each extracted device after its schematic twin
+(`scripts/name_devices.py`, matched by model, size and nets), and
+`signoff/balnest.toml` simulates that netlist as the core's own extraction,
+which signoff compares with the schematic and with Magic's capacitance. With
+it, `offset` at tt over 50 samples reads 1.87 mV (fast) and 1.10 mV (economy)
+extracted against 1.96 mV and 0.99 mV on the schematic, so each unit still
+draws its own mismatch.
