@@ -104,7 +104,7 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def document(rows, values, crossings, revision):
+def document(rows, values, crossings, revision, drawn=frozenset()):
     names = [corner["name"] for corner in crossings]
     lines = [
         "# Crossings",
@@ -125,7 +125,7 @@ def document(rows, values, crossings, revision):
     for corner in crossings:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | "
                      f"{corner.get('res', 'typical')} | {corner['why']} |")
-    lines += ["", results_table.table(rows, values, names, mark_misses=True), ""]
+    lines += ["", results_table.table(rows, values, names, mark_misses=True, drawn=drawn), ""]
     return "\n".join(lines)
 
 
@@ -154,7 +154,8 @@ def main(argv):
         rows = [row for row in results_table.read_rows(CONFIG) + block_rows()
                 if "samples" not in row and row.get("corners") != ["tt"]]
         values = results_table.read_values(values_path, names)
-        text = document(rows, values, CROSSINGS, commit())
+        drawn = results_table.drawn_benches(CONFIG)
+        text = document(rows, values, CROSSINGS, commit(), drawn | {"core"} if drawn else drawn)
     except TableError as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1

@@ -90,3 +90,39 @@ def test_a_garbled_configuration_fails(tmp_path):
         results_table.read_rows(str(path))
     with pytest.raises(TableError, match="no such configuration"):
         results_table.read_rows(str(tmp_path / "absent.toml"))
+
+
+def write_project(folder, with_layout):
+    os.makedirs(os.path.join(folder, "benches"))
+    with open(os.path.join(folder, "benches", "whole.sp"), "w") as handle:
+        handle.write("* whole\n.include ../circuits/balnest.sp\n")
+    with open(os.path.join(folder, "benches", "reference.sp"), "w") as handle:
+        handle.write("* reference\nx1 vdd 0 vbn beta_multiplier\n")
+    cell = '[[cell]]\nname = "ncm_amplifier"\nlayout = "build/gds/ncm_amplifier.gds"\n' if with_layout else ""
+    with open(os.path.join(folder, "config.toml"), "w") as handle:
+        handle.write(cell + '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+                     '[[bench]]\nname = "reference"\ndeck = "benches/reference.sp"\n')
+
+
+@pytest.mark.parametrize("with_layout, expected", [(True, {"whole"}), (False, set())])
+def test_drawn_benches_need_the_core_and_its_layout(tmp_path, monkeypatch, with_layout, expected):
+    write_project(tmp_path, with_layout)
+    monkeypatch.chdir(tmp_path)
+    assert results_table.drawn_benches("config.toml") == expected
+
+
+def test_a_row_on_the_drawn_core_says_so(tmp_path):
+    path = write_values(tmp_path, ["gain,tt,45,dB,schematic", "settle,tt,20,us,schematic"])
+    rows = [{"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"},
+            {"name": "settle", "max": 60, "unit": "us", "figure": "reference.settle_us"}]
+    text = results_table.table(rows, results_table.read_values(path), drawn={"whole"})
+    assert "| gain | ≥ 40 dB | 45 | — | — | extracted core |" in text
+    assert "| settle | ≤ 60 us | 20 | — | — | schematic |" in text
+
+
+def test_a_bench_with_a_missing_deck_fails(tmp_path, monkeypatch):
+    write_project(tmp_path, True)
+    os.remove(os.path.join(tmp_path, "benches", "whole.sp"))
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(TableError, match="missing deck"):
+        results_table.drawn_benches("config.toml")
