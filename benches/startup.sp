@@ -62,9 +62,14 @@ end
 alterparam ic_detect = $&detect_stuck_v
 reset
 save @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] @n.xref_slow.xp_copy.nsg13_lv_pmos[ids]
-+ @n.xref_held.xp_copy.nsg13_lv_pmos[ids] @n.xref_held.xp_pull1.nsg13_lv_pmos[ids]
++ @n.xref_held.xp_copy.nsg13_lv_pmos[ids] @n.xref_fast.xp_pull1.nsg13_lv_pmos[ids]
++ @n.xref_slow.xp_pull1.nsg13_lv_pmos[ids] @n.xref_held.xp_pull1.nsg13_lv_pmos[ids]
 echo "startup: 1 us ramp, 1 ms ramp and held supply from zero current"
-tran 10n 1.1m 0 100n uic
+
+* Start from an operating point with the held nodes forced, not with uic.
+* With uic the first step redistributes charge, and the held core without its
+* start device already carried 0.17 uA 0.1 ns into the run at the fast corner.
+tran 10n 1.1m 0 100n
 
 * Read the ramp cases 20 us after the supply is complete
 let i_fast = -1
@@ -72,14 +77,15 @@ let i_slow = -1
 meas tran i_fast find @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] at=21u
 meas tran i_slow find @n.xref_slow.xp_copy.nsg13_lv_pmos[ids] at=1.02m
 
-* Read the held case after 1 us
-* The core also leaves the zero-current state on leakage alone. With the
-* start-up device removed it carried, 1 us into the held case, 0.04 uA at the
-* typical corner, about 3 pA at the slow corner and 0.37 uA at the fast corner,
-* where 85 C leakage starts it within the first microsecond, so a later reading
-* could not tell a working start-up from a missing one.
+* Read the held case after 100 ns
+* Gate and channel leakage start the core without its start device too. It then
+* reached 0.1 uA after 0.26 us at the fast corner, 5 us at tt and 0.16 ms at
+* the slow corner.
+* The working start-up carries the core past 0.3 uA within 100 ns at every
+* corner, so only a reading this early tells a missing start device from a
+* working one at the fast corner.
 let i_held = -1
-meas tran i_held find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=1u
+meas tran i_held find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=100n
 let i_held_late = -1
 meas tran i_held_late find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=1.1m
 
@@ -94,10 +100,16 @@ echo "iref_held_ua = $&iref_held_ua"
 echo "iref_held_final_ua = $&iref_held_final_ua"
 echo "iref_ua = $&iref_ua"
 
-* Read the start-up current once the core runs
-let i_pull = -1
-meas tran i_pull find @n.xref_held.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
-let startup_idle_na = i_pull * 1e9
+* Read the pull-up current once the core runs, worst of the three cases
+* Each reading starts at a value that fails the row, because a failed measure
+* keeps the old value and the figure takes a maximum.
+let pull_held = 1
+let pull_fast = 1
+let pull_slow = 1
+meas tran pull_held find @n.xref_held.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_fast find @n.xref_fast.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_slow find @n.xref_slow.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+let startup_idle_na = 1e9 * max(abs(pull_held), max(abs(pull_fast), abs(pull_slow)))
 echo "startup_idle_na = $&startup_idle_na"
 .endc
 .end

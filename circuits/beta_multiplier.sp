@@ -37,6 +37,9 @@ xr_source src VSS VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA 
 * picoampere leakage at the slow corner, where the start depended on the source
 * resistor's value. The twenty chain lines and their load estimates below are
 * regular lines typed out by a short loop; the rest of this file is hand-written.
+* The sense device must sink well over the chain current once the core runs.
+* The margin is smallest at ss, -20 C and 1.32 V, where the chain is strongest
+* against the unit current.
 xp_pull1 pull1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u    $ weak pull-up, 200 um in all, so under 50 nA at 1.32 V and 85 C
 xp_pull2 pull2 VSS pull1 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
 xp_pull3 pull3 VSS pull2 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
@@ -57,10 +60,10 @@ xp_pull17 pull17 VSS pull16 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of th
 xp_pull18 pull18 VSS pull17 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
 xp_pull19 pull19 VSS pull18 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
 xp_pull20 detect VSS pull19 VDD sg13_lv_pmos w=0.15u l=10u    $ next 10 um of the pull-up length
-xn_sense detect VBN VSS VSS sg13_lv_nmos w=1u l=2u    $ quarter of a unit bottom: at 4u its 85 C leakage held a stuck detect at 0.64 V
+xn_sense detect VBN VSS VSS sg13_lv_nmos w=3u l=2u    $ three quarters of a unit bottom: at 1.5u detect rested at 0.35 V at ss, -20 C, 1.32 V, and at 4u leakage pulled a stuck detect to 0.15 V at ff, 85 C, 1.08 V
 
 * Start the core
-xn_start vbp detect VBN VSS sg13_lv_nmos w=1u l=0.5u    $ short, drives tens of microamps into VBN while detect is high
+xn_start vbp detect VBN VSS sg13_lv_nmos w=1u l=2u    $ 2 um long for under 0.3 nA of leakage at 85 C once the core runs, and still over 15 uA into VBN while detect is high
 
 * Wire loads
 cw_vbn VBN VSS 4f       $ wire load estimate
