@@ -78,9 +78,10 @@ meas tran i_fast find @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] at=21u
 meas tran i_slow find @n.xref_slow.xp_copy.nsg13_lv_pmos[ids] at=1.02m
 
 * Read the held case after 100 ns
-* Gate and channel leakage start the core without its start device too. It then
-* reached 0.1 uA after 0.26 us at the fast corner, 5 us at tt and 0.16 ms at
-* the slow corner.
+* The core also starts without its start device, because the PMOS pair mirrors
+* the wide devices' subthreshold leakage into VBN (94 nA at the fast corner,
+* 5 nA at tt, 0.1 nA at the slow corner). It then reached 0.1 uA after 0.26 us
+* at the fast corner, 5 us at tt and 0.16 ms at the slow corner.
 * The working start-up carries the core past 0.3 uA within 100 ns at every
 * corner, so only a reading this early tells a missing start device from a
 * working one at the fast corner.
