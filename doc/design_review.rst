@@ -66,11 +66,9 @@ First review
      - ``startup`` at every corner: 1 µs and 1 ms ramps, and the held case,
        which starts from the core at zero current with the start-up's own
        nodes where an operating point with VBN tied to VSS puts them, and is
-       read after 1 µs. The planted fault ``tests/faults/no_startup.patch``
-       (``[[fault]]``, fails ``spec:startup``) fails the row at tt and slow.
-       At the fast corner leakage at 85 C starts the core within the first
-       microsecond without the start-up device, so the fault cannot fail
-       there, and the finding's "every corner" is not met.
+       read 100 ns after the start (N6). The planted fault
+       ``tests/faults/no_startup.patch`` (``[[fault]]``, fails
+       ``spec:startup``) fails the row at every corner.
    * - R5
      - ff, 85 C, 1.08 V, fast range, IN = 0.1 V. NMOS diodes sized for economy
        reach 0.56 V of Vgs, so the input devices and M9 leave saturation.
@@ -156,6 +154,26 @@ Review of the first landed design
      - Severity
      - Fix
      - Covered by
+   * - N1
+     - ss, −20 C, 1.32 V. The 1 µm sense device sank no more than the
+       pull-up chain, so detect rested at 0.55 V, the start device fed 19 nA
+       into VBN and the reference read 0.1545 µA against 0.1176 µA at 1.08 V.
+     - high
+     - Sense device 3 µm by 2 µm and start device 2 µm long. Detect rests
+       under 20 mV with the core running and the start device carries under
+       0.2 nA at every corner at both supply ends. The economy divider-pole
+       ratio at that crossing reads 7.31.
+     - ``startup_release`` at every corner with VDD at 1.08 V and 1.32 V
+       (``start_idle_na``, ``detect_run_v``), held by the project's own row
+       ``start_idle`` (at most 1 nA), and 30 mismatch samples at the slow
+       corner at both supplies, held by ``start_release``.
+   * - N2
+     - The same corner. ``startup_idle`` read the chain current (38 nA) and
+       passed while the start device conducted.
+     - medium
+     - The row ``start_idle`` judges the start device itself, at 1% of the
+       startup row's 0.1 µA. ``startup_idle`` stays.
+     - ``startup_release``, rows ``start_idle`` and ``start_release``.
    * - N3
      - Economy, 0.1 nF, OUT at 0.8 V. The divider-pole ratio read 5.52 at
        tt and 5.38 with ff transistors against wcs resistors, too close to
@@ -194,3 +212,14 @@ Review of the first landed design
      - The project's own rows ``overshoot_fast`` and ``overshoot_economy``,
        at most 8.8%, the overshoot of a two-pole loop with 60 degrees of
        margin, at every corner.
+   * - N6
+     - ff, 85 C. Leakage alone brought the core past 0.1 µA within 1 µs, so
+       the no-startup fault could not fail there.
+     - low
+     - The held case of ``startup`` starts from an operating point with its
+       nodes forced and is read 100 ns after the start. The working start-up
+       reads at least 0.35 µA there, and the core without its start device
+       reads 0.0035 µA at the fast corner. The design was not changed to
+       catch the fault.
+     - ``tests/faults/no_startup.patch`` (``[[fault]]``, fails
+       ``spec:startup``), which a fault run plants at tt, slow and fast.

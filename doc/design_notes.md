@@ -38,11 +38,10 @@ start-up device removed, 1 µs into the held case it carried 0.04 µA at tt,
 about 3 pA at slow and 0.37 µA at fast (`startup` with
 `tests/faults/no_startup.patch` applied).
 
-Fix: the held case is read 1 µs after the start. The planted fault now fails
-the `startup` row at tt and at slow. At the fast corner 85 C leakage starts
-the core within the first microsecond with or without the start-up device, so
-no reading of this bench can tell them apart there; this is a property of the
-circuit at that corner, not of the bench.
+Fix: the held case is read 1 µs after the start. The planted fault then
+failed the `startup` row at tt and at slow. At the fast corner this reading
+could not tell them apart (see the note on the no-startup fault at the fast
+corner below).
 
 ## The start-up drew too much current once the core ran
 
@@ -189,3 +188,43 @@ which signoff compares with the schematic and with Magic's capacitance. With
 it, `offset` at tt over 50 samples reads 1.87 mV (fast) and 1.10 mV (economy)
 extracted against 1.96 mV and 0.99 mV on the schematic, so each unit still
 draws its own mismatch.
+
+## The start device never let go at the slow corner with 1.32 V
+
+Seen: at ss, −20 C and 1.32 V the detect node rested at 0.55 V with the core
+running, the start device fed 19 nA into VBN and the reference read 0.1545 µA
+(`startup` at a scratch corner).
+
+Cause: the 1 µm sense device sank no more than the pull-up chain, which is
+strongest against the unit current when it is cold and at the high supply.
+
+Fix: a sense device of 3 µm by 2 µm. At 1.5 µm detect still rested at 0.35 V
+there, and at 4 µm the 85 C leakage pulled a stuck detect to 0.15 V at ff and
+1.08 V. The start device went to 2 µm long, so it leaks under 0.2 nA at 85 C.
+`startup_release` reads under 20 mV on detect at every corner at both supply
+ends. A latch that cut the pull-up chain was tried first and dropped, because
+leakage held it in a false running state at the slow corner.
+
+## A held start from uic began with the core already running
+
+Seen: with `uic` the core without its start device carried 0.17 µA 0.1 ns
+into the held case at the fast corner.
+
+Cause: `uic` skips the operating point, and the first step moves charge
+between nodes that have no initial value.
+
+Fix: the held case starts from an operating point with its nodes forced
+(`.ic` without `uic`).
+
+## The no-startup fault could not fail at the fast corner
+
+Seen: without its start device the held core passed 0.1 µA within 1 µs at
+ff and 85 C.
+
+Cause: the PMOS pair mirrors the wide devices' subthreshold leakage into VBN
+(94 nA at fast, 5 nA at tt, 0.1 nA at slow). The core then reached 0.1 µA
+after 0.26 µs at fast, 5.2 µs at tt and 161 µs at slow.
+
+Fix: the held case is read at 100 ns. The working start-up reads at least
+0.35 µA there, and the planted fault reads 0.0035 µA at fast, so it fails
+`startup` at every corner.
