@@ -10,7 +10,7 @@ setup:
 	bash scripts/setup.sh
 
 # whole buffer at the typical corner, OUT against 2*IN
-demo:
+demo: layout
 	signoff sim signoff/balnest.toml transfer --corner tt
 	@grep -E '^(in|outside:) ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
 
@@ -29,7 +29,7 @@ signoff: layout
 # one bench at one corner while designing, e.g. make sim BENCH=loop CORNER=tt
 BENCH ?= loop
 CORNER ?= tt
-sim:
+sim: layout
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
 
 # the drawn amplifier core, build/gds/ncm_amplifier.gds

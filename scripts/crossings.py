@@ -1,12 +1,4 @@
-"""Run the benches at the crossings of the specification's ranges and write doc/crossings.md.
-
-Usage: python3 scripts/crossings.py [--jobs N] [--out FOLDER]
-
-The crossings are corners that the three sign-off corners do not reach. The
-script writes a configuration that includes signoff/balnest.toml and adds
-them as corners, runs the benches there without mismatch, and writes the
-worst figure of every row at every crossing into doc/crossings.md.
-"""
+"""Every row at the crossings of the specification's ranges"""
 
 import argparse
 import os
@@ -19,6 +11,7 @@ from results_table import TableError
 CONFIG = "signoff/balnest.toml"
 DOCUMENT = "doc/crossings.md"
 
+# Corners that the three sign-off corners do not reach
 CROSSINGS = [
     {"name": "slow_high", "process": "ss", "vdd": 1.32, "temp": -20, "res": "wcs", "cap": "wcs", "hbt": "wcs",
      "why": "slow and cold at the high supply end"},
@@ -39,7 +32,7 @@ CROSSINGS = [
 ]
 
 # Each block's shortest bench, and the whole buffer's benches that need no mismatch
-BENCHES = ["startup", "bias_mirrors", "divider", "core", "loop", "overshoot", "accuracy", "settle", "function",
+BENCHES = ["startup", "startup_release", "bias_mirrors", "divider", "core", "loop", "overshoot", "accuracy", "settle", "function",
            "noise"]
 
 # Block benches outside the sign-off configuration, with rows from the architecture's budgets

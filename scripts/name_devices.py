@@ -1,15 +1,4 @@
-"""Give the devices of an extracted netlist the names of their schematic twins.
-
-Usage: python3 scripts/name_devices.py EXTRACTED SCHEMATIC OUTPUT
-
-Magic numbers the devices of an extraction (X0, X1, ...), so a bench cannot
-probe @n.x1.xm8_l1 on it. Each extracted transistor is matched to a schematic
-transistor of the same model, size and nets (drain and source either way
-round), renamed after it and turned to the schematic's drain and source.
-Parallel units are interchangeable, so they take the names of their group in
-order. A transistor with every terminal on one net is a dummy and becomes
-xdummyN. Capacitors and every other line are kept as they are.
-"""
+"""Schematic device names for an extracted netlist"""
 
 import sys
 from collections import defaultdict
@@ -111,6 +100,7 @@ def renamed(path, line, name, nets, wanted_nets):
 
 
 def name_devices(extracted, schematic):
+    # Parallel units are interchangeable, so each takes the next name of its group.
     groups = schematic_groups(schematic)
     lines = logical_lines(extracted)
     start, end = subcircuit(extracted, lines)
@@ -126,6 +116,7 @@ def name_devices(extracted, schematic):
         if group:
             twin, twin_nets = group.pop(0)
             output.append(renamed(extracted, line, twin, nets, twin_nets))
+        # A transistor with every terminal on one net is a dummy.
         elif len(set(nets)) == 1:
             dummies += 1
             output.append(" ".join([f"xdummy{dummies}", *line.split()[1:]]))
