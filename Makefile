@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results gds layout layout-png rules crossings clean
+.PHONY: setup demo test unit signoff sim results gds layout layout-png rules crossings attempts clean
 
 # install the Python packages into a local environment
 setup:
@@ -60,6 +60,10 @@ results:
 # every row at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# the recorded output-stage attempts on the fast-range gain at the output ends
+attempts:
+	$(PYTHON) scripts/gain_attempts.py
 
 clean:
 	rm -rf build

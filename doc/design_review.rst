@@ -195,8 +195,8 @@ Review of the first landed design
      - medium
      - M8, M9 and M10 units of 8 µm by 3 µm (W/L 2.7). The fast-range gain
        at OUT = 0.2 V stays at 39.0 dB against the project's own 40 dB after
-       three recorded attempts (``doc/design_notes.md``), and is listed in
-       ``signoff/pending``.
+       three recorded attempts (``signoff/attempts``, ``doc/design_notes.md``),
+       and is listed in ``signoff/pending``.
      - ``accuracy`` with VDD at 1.08 V at every corner, held by the
        project's own rows ``headroom_m9_*``, ``headroom_m10_*`` and
        ``headroom_tail_*`` (at least 30 mV, about one thermal voltage at

@@ -106,6 +106,7 @@ While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one corner,
 | `make rules` | prints the core's LU.b tie distance and wide-metal spacing (`scripts/layout_rules.py`) |
 | `make layout-png` | redraws doc/ncm_amplifier_layout.png from the GDS |
 | `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
+| `make attempts` | reruns the recorded output-stage attempts on `gain_fast_ends` into signoff/attempts/ |
 | `make results` | writes the table above from the last sign-off run |
 
 ## Layout of the repository

@@ -139,15 +139,17 @@ mirror pole stays at 13 MHz against a crossover of 1.1 MHz.
 
 Still missed: the fast-range gain at OUT = 0.2 V with VDD at 1.08 V at the
 fast corner reads 39.0 dB against the project's own bar of 40 dB
-(`gain_fast_ends`). Three recorded attempts, each a `loop` run at the fast_low
-crossing with the input units of 5 µm by 0.8 µm:
+(`gain_fast_ends`). The first cut and three attempts, the attempts recorded
+by `scripts/gain_attempts.py` (`make attempts`) in `signoff/attempts/` with
+the design's input units, each a `loop` run at the fast corner with VDD at
+1.08 V and the core's own bench for the margin and the pole:
 
 | Attempt | M8/M9 unit | M10 unit | Gain at OUT = 0.2 V | Gain at OUT = 0.8 V | M9 margin | Last mirror pole |
 |---|---|---|---|---|---|---|
 | first cut | 4 µm by 2.2 µm | 4 µm by 2 µm | 38.7 dB | 39.8 dB | 25 mV | 28.7 MHz |
-| wider | 8 µm by 2.2 µm | 8 µm by 2 µm | 38.0 dB | 40.2 dB | 45 mV | 21.5 MHz |
-| longer | 8 µm by 4 µm | 8 µm by 3 µm | 39.5 dB | 41.4 dB | 27 mV | 8.4 MHz |
-| chosen | 8 µm by 3 µm | 8 µm by 3 µm | 39.0 dB | 40.6 dB | 36 mV | 13.2 MHz |
+| wider | 8 µm by 2.2 µm | 8 µm by 2 µm | 38.0 dB | 40.3 dB | 45 mV | 21.6 MHz |
+| longer | 8 µm by 4 µm | 8 µm by 3 µm | 39.6 dB | 41.5 dB | 27 mV | 8.4 MHz |
+| design | 8 µm by 3 µm | 8 µm by 3 µm | 39.0 dB | 40.7 dB | 36 mV | 13.2 MHz |
 
 The analysis behind them: at OUT = 0.2 V the four right M9 units give
 104 kΩ, against 2.6 MΩ for M10 and 300 kΩ for the fast divider, so M9 sets
@@ -155,7 +157,7 @@ the gain. One NMOS unit at 4.7 µA and 85 C has a drain conductance of 1.9 µS
 at L = 1.5 µm and still 1.1 µS at L = 8 µm (W/L 2.7 held), so length buys
 little, while a smaller W/L lowers the conductance (0.75 µS at W/L 0.33) only
 by raising Vdsat past the 0.2 V that OUT leaves. Wider units gain headroom
-and lose output resistance. The longer unit reaches 39.5 dB but puts the last
+and lose output resistance. The longer unit reaches 39.6 dB but puts the last
 mirror pole at 7.6 times the crossover, under the 8 times that the plan
 keeps. The accuracy row, which the gain at the ends serves, reads 7.5 mV at
 the fast_low crossing against 20 mV.
