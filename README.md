@@ -77,7 +77,7 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints.
 |---|---|---|
 | RANGE left open | A weak NMOS pull-down in bias_mirrors, gated from VBN, holds the pin at VSS, so the buffer runs in economy. | `bias_mirrors` bench: `range_open_v` and `open_ratio` (tail current with the pin open over economy) at every corner |
 | RANGE changed while running | Bias and divider switch together, and OUT returns to twice IN within the settling time of the new range. | `function` (economy to fast) and `function_long` (both ways): the error after each settled step |
-| IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V it stays within 13 mV of twice IN from IN = 50 mV to 550 mV, reads 13 mV (economy) and 22 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V. Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
+| IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 12 mV of twice IN from IN = 50 mV to 550 mV, reads 14 mV (economy) and 22 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V. Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
 | Load under 0.1 nF | Not specified and not simulated. The divider pole then comes closer to the loop crossover and the phase margin falls. | none |
 | Load over 10 nF | Not specified and not simulated. The load stays the dominant pole, so the loop stays stable by design, and settling slows in proportion to the load. | none; `loop` reads 90 degrees of phase margin at 10 nF |
 
