@@ -33,31 +33,55 @@ the table again from the last run.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| gain_fast | ≥ 40 dB | 43.53 | 44.08 | 42.91 | schematic |
-| gain_economy | ≥ 40 dB | 47.53 | 47.9 | 46.16 | schematic |
-| pm_fast | ≥ 60 deg | 78.36 | 78.86 | 77.9 | schematic |
-| pm_economy | ≥ 60 deg | 75.56 | 77.09 | 75.08 | schematic |
-| divider_pole_fast | ≥ 5 | 8.987 | 8.622 | 9.76 | schematic |
-| divider_pole_economy | ≥ 5 | 5.641 | 6.154 | 5.649 | schematic |
-| settle_fast | ≤ 60 us | 13 | 20.79 | 8.17 | schematic |
-| settle_economy | ≤ 600 us | 81 | 144.6 | 46.57 | schematic |
-| accuracy_fast | ≤ 20 mV | 6.574 | 5.91 | 7.834 | schematic |
-| accuracy_economy | ≤ 20 mV | 3.056 | 2.776 | 4.091 | schematic |
-| offset_fast | ≤ 4 mV | 1.907 | 1.906 | 1.905 | schematic |
-| offset_economy | ≤ 4 mV | 0.9421 | 0.936 | 0.9287 | schematic |
-| mirror_yield | ≥ 0.98 | — | 1 | — | schematic |
-| supply_economy | ≤ 9 uA | 6.285 | — | — | schematic |
-| supply_fast | ≤ 66 uA | 53.69 | — | — | schematic |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3842 | schematic |
-| function | ≤ 20 mV | 2.917 | 3.589 | 2.977 | schematic |
-| function_typical | ≤ 20 mV | 5.449 | — | — | schematic |
+| gain_fast | ≥ 40 dB | 43.75 | 44.33 | 42.82 | extracted core |
+| gain_economy | ≥ 40 dB | 47.84 | 48.15 | 44.93 | extracted core |
+| pm_fast | ≥ 60 deg | 75.25 | 76.2 | 74.74 | extracted core |
+| pm_economy | ≥ 60 deg | 74.45 | 76.18 | 76.39 | extracted core |
+| divider_pole_fast | ≥ 5 | 11.93 | 11.21 | 13.65 | extracted core |
+| divider_pole_economy | ≥ 5 | 7.681 | 8.265 | 8.923 | extracted core |
+| settle_fast | ≤ 60 us | 12.39 | 19.84 | 8.113 | extracted core |
+| settle_economy | ≤ 600 us | 79.99 | 141.4 | 48.44 | extracted core |
+| accuracy_fast | ≤ 20 mV | 6.179 | 5.593 | 7.469 | extracted core |
+| accuracy_economy | ≤ 20 mV | 2.954 | 2.716 | 4.953 | extracted core |
+| offset_fast | ≤ 4 mV | 1.87 | 1.87 | 1.868 | extracted core |
+| offset_economy | ≤ 4 mV | 1.096 | 1.109 | 1.09 | extracted core |
+| mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
+| supply_economy | ≤ 9 uA | 6.408 | — | — | extracted core |
+| supply_fast | ≤ 66 uA | 55.12 | — | — | extracted core |
+| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | schematic |
+| function | ≤ 20 mV | 2.655 | 3.368 | 3.585 | extracted core |
+| function_typical | ≤ 20 mV | 5.107 | — | — | extracted core |
 | model_settling | ≤ 15 % | — | — | — | no figure yet |
-| gain_economy_typical (stretch) | ≥ 50 dB | 47.53 | — | — | schematic |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 86.6 | 82.95 | 91.94 | schematic |
-| tail_ratio | 9 to 11 | 9.883 | 9.903 | 9.389 | schematic |
+| gain_economy_typical (stretch) | ≥ 50 dB | 47.84 | — | — | extracted core |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 102.7 | 96.97 | 110.7 | extracted core |
+| tail_ratio | 9 to 11 | 9.883 | 9.903 | 9.388 | schematic |
 | startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | schematic |
+| start_idle | ≤ 1 nA | 0.0003163 | 9.469e-08 | 0.1928 | schematic |
+| start_release | ≥ 1 | — | 1 | — | schematic |
+| overshoot_fast | ≤ 8.8 % | 1.217e-06 | 1.721e-06 | 0.013 | extracted core |
+| overshoot_economy | ≤ 8.8 % | 7.667e-06 | 1.169e-05 | 1.013e-05 | extracted core |
+| divider_pole_fast_ends | ≥ 5 | 11.64 | 10.77 | 13.51 | extracted core |
+| divider_pole_economy_ends | ≥ 5 | 7.492 | 7.964 | 8.788 | extracted core |
+| gain_fast_ends | ≥ 40 dB | 40.95 | 41.98 | 39.02 | extracted core |
+| gain_economy_ends | ≥ 40 dB | 44.68 | 45.54 | 41.09 | extracted core |
+| headroom_m9_fast | ≥ 30 mV | 74.33 | 99.15 | 33.6 | extracted core |
+| headroom_m10_fast | ≥ 30 mV | 111.3 | 150.3 | 49.61 | extracted core |
+| headroom_tail_fast | ≥ 30 mV | 80.54 | 74.94 | 60.52 | extracted core |
+| headroom_m9_economy | ≥ 30 mV | 92.77 | 109.7 | 70.57 | extracted core |
+| headroom_m10_economy | ≥ 30 mV | 166.8 | 188.2 | 134.3 | extracted core |
+| headroom_tail_economy | ≥ 30 mV | 200.2 | 163.7 | 230.8 | extracted core |
 
 <!-- end of results -->
+
+The table comes from `.ci/run` of commit d2948b1 in a fresh clone. Its
+`signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: the two failing
+items, `model_settling` (no model yet) and the project's own
+`gain_fast_ends` (39.0 dB at the fast corner with VDD at 1.08 V, recorded as
+out of reach), are listed in `signoff/pending`. That is not a sign-off. Its
+`signoff run signoff/ncm_amplifier.toml` ended in `SIGNOFF PASS` for the
+drawn core alone (DRC, LVS, the core's gain rows and the planted layout
+fault). Every row at the crossings of the specification's ranges, outside CI,
+is in `doc/crossings.md`.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
