@@ -121,7 +121,7 @@ Run the tests, which are the project's own tests, the layout of the core with it
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=slow` runs one bench at one corner, after `make layout` has drawn and extracted the core.
+While designing, `make sim BENCH=loop CORNER=slow` draws and extracts the core, then runs one bench at one corner.
 
 | Target | What it does |
 |---|---|
