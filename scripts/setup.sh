@@ -19,7 +19,7 @@ if ! command -v signoff >/dev/null; then
 fi
 for tool in magic netgen klayout; do
   if ! command -v "$tool" >/dev/null; then
-    echo "setup: $tool is not on PATH; the layout flow uses the machine's own build, which Debian's package does not replace" >&2
+    echo "setup: $tool is not on PATH; the layout flow uses the build that comes with the machine, which this script does not install" >&2
     exit 1
   fi
 done
