@@ -83,12 +83,6 @@ def configuration_text(crossings):
     return "\n\n".join(parts) + "\n"
 
 
-def block_rows():
-    """The rows that BLOCK_BENCHES adds, read back from its own text."""
-    import tomllib
-    return tomllib.loads(BLOCK_BENCHES)["spec"]
-
-
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
@@ -131,12 +125,12 @@ def main(argv):
     names = tuple(corner["name"] for corner in CROSSINGS)
 
     try:
+        os.makedirs(options.out, exist_ok=True)
+        config = os.path.join(options.out, "crossings.toml")
+        with open(config, "w") as handle:
+            handle.write(configuration_text(CROSSINGS))
         values_path = options.values
         if values_path is None:
-            os.makedirs(options.out, exist_ok=True)
-            config = os.path.join(options.out, "crossings.toml")
-            with open(config, "w") as handle:
-                handle.write(configuration_text(CROSSINGS))
             print(f"crossings.py: running {len(BENCHES)} benches at {len(CROSSINGS)} crossings", flush=True)
             run = subprocess.run(["signoff", "sim", config, *BENCHES, "--corner", ",".join(names),
                                   "--samples", "0", "-j", str(options.jobs), "--out", os.path.join(options.out, "run")])
@@ -144,11 +138,10 @@ def main(argv):
             if run.returncode != 0:
                 print(f"crossings.py: signoff sim exited {run.returncode}, because a row missed or a bench failed; "
                       "the table shows which", file=sys.stderr)
-        rows = [row for row in results_table.read_rows(CONFIG) + block_rows()
+        rows = [row for row in results_table.read_rows(config)
                 if "samples" not in row and row.get("corners") != ["tt"]]
         values = results_table.read_values(values_path, names)
-        drawn = results_table.drawn_benches(CONFIG)
-        text = document(rows, values, CROSSINGS, commit(), drawn | {"core"} if drawn else drawn)
+        text = document(rows, values, CROSSINGS, commit(), results_table.drawn_benches(config))
     except TableError as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1

@@ -32,10 +32,22 @@ def test_configuration_adds_every_crossing_as_a_corner():
     assert {bench["name"] for bench in data["bench"]} == {"divider", "core"}
 
 
-def test_block_rows_have_limits():
-    rows = crossings.block_rows()
+def test_block_rows_have_limits(tmp_path):
+    config = os.path.join(tmp_path, "crossings.toml")
+    with open(config, "w") as handle:
+        handle.write(crossings.configuration_text(crossings.CROSSINGS).replace(
+            'include = ["signoff/balnest.toml"]', ""))
+    rows = results_table.read_rows(config)
     assert {row["name"] for row in rows} == {"core_gain", "divider_error_fast", "divider_error_economy"}
     assert all("min" in row or "max" in row for row in rows)
+
+
+def test_the_core_bench_counts_as_drawn_where_the_core_has_a_layout(tmp_path):
+    config = os.path.join(tmp_path, "crossings.toml")
+    with open(config, "w") as handle:
+        handle.write(crossings.configuration_text(crossings.CROSSINGS))
+    drawn = results_table.drawn_benches(config)
+    assert {"core", "loop"} <= drawn and "divider" not in drawn and "startup" not in drawn
 
 
 @pytest.mark.parametrize("first, second", [(38.0, 44.0), (44.0, 38.0)])
@@ -72,4 +84,4 @@ def test_missing_or_garbled_values_fail(tmp_path):
 
 
 def test_command_fails_on_a_missing_values_file(tmp_path):
-    assert crossings.main(["crossings.py", "--values", os.path.join(tmp_path, "none.csv")]) == 1
+    assert crossings.main(["crossings.py", "--values", os.path.join(tmp_path, "none.csv"), "--out", str(tmp_path)]) == 1
