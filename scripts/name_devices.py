@@ -104,13 +104,12 @@ def name_devices(extracted, schematic):
     groups = schematic_groups(schematic)
     lines = logical_lines(extracted)
     start, end = subcircuit(extracted, lines)
-    output, dummies, seen = [], 0, 0
+    output, dummies = [], 0
     for index, line in enumerate(lines):
         found = transistor(extracted, line) if start < index < end else None
         if not found:
             output.append(line)
             continue
-        seen += 1
         name, nets, model, parameters = found
         group = groups.get(key(nets, model, parameters))
         if group:
@@ -125,8 +124,6 @@ def name_devices(extracted, schematic):
     left = [name for group in groups.values() for name, _ in group]
     if left:
         raise NamingError(f"{extracted}: no extracted device for {', '.join(left[:6])}" + " and more" * (len(left) > 6))
-    if not seen:
-        raise NamingError(f"{extracted}: the subcircuit holds no transistor")
     header = f"* {lines[start].split()[1]}, Magic's extraction with the schematic's device names (scripts/name_devices.py)"
     return [header] + output[start:], dummies
 
