@@ -56,14 +56,17 @@ def run(name, last, output, out):
     result = subprocess.run(["signoff", "sim", "attempt.toml", "loop", "--corner", "fast", "--schematic",
                              "--at", "vdd=1.08", "--at", "vin=0.1,0.4", "-j", "2", "--out", "build/loop"],
                             cwd=copy, capture_output=True, text=True)
-    subprocess.run(["signoff", "sim", "attempt.toml", "core", "--corner", "fast", "--schematic",
-                    "--at", "vdd=1.08", "--at", "fast=1", "-j", "1", "--out", "build/run"],
-                   cwd=copy, capture_output=True, text=True)
+    core = subprocess.run(["signoff", "sim", "attempt.toml", "core", "--corner", "fast", "--schematic",
+                           "--at", "vdd=1.08", "--at", "fast=1", "-j", "1", "--out", "build/run"],
+                          cwd=copy, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith("row gain_fast_ends")]
     if not lines:
         raise RuntimeError(f"{name}: the loop run gave no gain_fast_ends row\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    for folder in sorted(os.listdir(os.path.join(copy, "build", "run", "spec", "core"))):
-        with open(os.path.join(copy, "build", "run", "spec", "core", folder, "run.log")) as handle:
+    runs = os.path.join(copy, "build", "run", "spec", "core")
+    if not os.path.isdir(runs):
+        raise RuntimeError(f"{name}: the core bench did not run\n{core.stdout[-2000:]}{core.stderr[-2000:]}")
+    for folder in sorted(os.listdir(runs)):
+        with open(os.path.join(runs, folder, "run.log")) as handle:
             found = dict(re.findall(r"^(pole_m8_mhz|fc_khz|margin_m9_mv) = (\S+)", handle.read(), re.M))
         if len(found) != 3:
             raise RuntimeError(f"{name}: the core bench in {folder} printed {sorted(found)}, not the pole, crossover and margin")
