@@ -73,7 +73,7 @@ the table again from the last run.
 
 <!-- end of results -->
 
-The table comes from `.ci/run` of commit 18d1863 in a fresh clone. Its
+The table comes from `.ci/run` of commit 1b47db8 in a fresh clone. Its
 `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: the two failing
 items, `model_settling` (no model yet) and the project's own
 `gain_fast_ends` (39.0 dB at the fast corner with VDD at 1.08 V, recorded as
