@@ -126,3 +126,18 @@ def test_a_bench_with_a_missing_deck_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(TableError, match="missing deck"):
         results_table.drawn_benches("config.toml")
+
+
+def test_a_row_from_the_model_says_so(tmp_path, monkeypatch):
+    write_project(tmp_path, True)
+    with open(os.path.join(tmp_path, "config.toml"), "a") as handle:
+        handle.write('[[bench]]\nname = "model"\ncommand = "python3 model/model_bench.py"\n')
+    monkeypatch.chdir(tmp_path)
+    modelled = results_table.model_benches("config.toml")
+    assert modelled == {"model"}
+    path = write_values(tmp_path, ["model_settling,tt,3.2,%,schematic", "gain,tt,45,dB,schematic"])
+    rows = [{"name": "model_settling", "max": 15, "unit": "%", "figure": "model.settle_error_pct"},
+            {"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"}]
+    text = results_table.table(rows, results_table.read_values(path), drawn={"whole"}, modelled=modelled)
+    assert "| model_settling | ≤ 15 % | 3.2 | — | — | model |" in text
+    assert "| gain | ≥ 40 dB | 45 | — | — | extracted core |" in text

@@ -1,0 +1,35 @@
+* balnest model parameters of the bias
+.param tail_level=0.7
+
+* supply and range pins
+vdd vdd 0 {vdd}
+rrange_economy range_economy 0 10k
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* reference and mirrors in each range, loaded by the fourteen tail gates
+xreference_economy vdd 0 vbn_economy beta_multiplier
+xbias_economy vdd 0 vbn_economy range_economy vbt_economy bias_mirrors
+xreference_fast vdd 0 vbn_fast beta_multiplier
+xbias_fast vdd 0 vbn_fast range_fast vbt_fast bias_mirrors
+
+* Replica tail units with their drains where the tails sit at IN = 0.3 V
+vtail tail 0 {min(tail_level, vdd - 0.3)}
+xtail_economy tail vbt_economy vdd vdd sg13_lv_pmos w=8u l=2u
+xload_economy tail vbt_economy vdd vdd sg13_lv_pmos w=8u l=2u m=13
+vmeter_fast tail tail_fast 0
+xtail_fast tail_fast vbt_fast vdd vdd sg13_lv_pmos w=8u l=2u
+xload_fast tail_fast vbt_fast vdd vdd sg13_lv_pmos w=8u l=2u m=13
+
+.control
+op
+foreach range economy fast
+  let idiode = 1e6 * @n.xbias_{$range}.xp_diode.nsg13_lv_pmos[ids]
+  let iunit = 1e6 * @n.xtail_{$range}.nsg13_lv_pmos[ids]
+  let vbt_drop = v(vdd) - v(vbt_{$range})
+  echo "diode_{$range}_ua = $&idiode"
+  echo "unit_{$range}_ua = $&iunit"
+  echo "vbt_{$range}_v = $&vbt_drop"
+end
+.endc
+.end

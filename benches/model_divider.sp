@@ -1,0 +1,45 @@
+* balnest model parameters of the feedback divider
+.param level=0.6
+
+* supply and range pins
+vdd vdd 0 {vdd}
+rrange_economy range_economy 0 10k
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* one divider in each range, OUT held, FB free for a test current
+xdivider_economy out_economy fb_economy vdd 0 range_economy feedback_divider
+vout_economy out_economy 0 dc {level} ac 0
+iinj_economy 0 fb_economy dc 0 ac 1
+xdivider_fast out_fast fb_fast vdd 0 range_fast feedback_divider
+vout_fast out_fast 0 dc {level} ac 0
+iinj_fast 0 fb_fast dc 0 ac 1
+
+.control
+foreach level 0.2 0.6 0.8
+  alterparam level = $level
+  reset
+
+  * ratio and load current
+  op
+  foreach range economy fast
+    let ratio = v(fb_{$range}) / v(out_{$range})
+    let rdiv = 1e-6 * v(out_{$range}) / (-i(vout_{$range}))
+    echo "ratio_{$range}_{$level} = $&ratio"
+    echo "rdiv_{$range}_{$level}_mohm = $&rdiv"
+  end
+
+  * Thevenin resistance at 1 kHz and own capacitance at 1 MHz
+  ac lin 1 1k 1k
+  foreach range economy fast
+    let rth = 1e-3 * real(v(fb_{$range}))
+    echo "rth_{$range}_{$level}_kohm = $&rth"
+  end
+  ac lin 1 1meg 1meg
+  foreach range economy fast
+    let cdiv = 1e15 * imag(1 / v(fb_{$range})) / (2 * pi * frequency)
+    echo "cdiv_{$range}_{$level}_ff = $&cdiv"
+  end
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+* balnest fast-range settling into 1 nF for the model comparison
+.param cload=1n
+
+* supply, range pin and the input steps
+vdd vdd 0 {vdd}
+vin in 0 pwl(0 0.225 20u 0.225 20.1u 0.375 220u 0.375 220.1u 0.225 420u 0.225)
+vrange rangehigh 0 {vdd}
+rrange_fast rangehigh range_fast 10k
+
+* the buffer
+rsource in in_fast 10k
+xfast vdd 0 in_fast out_fast range_fast balnest
+cl_fast out_fast 0 {cload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* check the starting point, then step
+op
+if abs(v(out_fast) - 0.45) gt 0.05
+  echo "model_settle: operating point is off its target, no figures"
+  quit 1
+end
+tran 0.1u 420u 0 0.2u
+wrdata settle_fast.txt v(in) v(out_fast)
+.endc
+.end
