@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results gds layout layout-png rules crossings attempts clean
+.PHONY: setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings attempts clean
 
 # install the Python packages into a local environment
 setup:
@@ -15,10 +15,14 @@ demo: layout
 	@grep -E '^(in|outside:) ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
 
 # project tests, then sign-off on every configuration
-test: unit rules signoff
+test: unit rules schematic-check signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the testbench schematic, netlisted by xschem into build/xschem/ and run in ngspice
+schematic-check:
+	$(PYTHON) scripts/schematic_check.py
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \

@@ -23,6 +23,10 @@ for tool in magic netgen klayout; do
     exit 1
   fi
 done
+if ! command -v xschem >/dev/null; then
+  echo "setup: xschem is not on PATH; make schematic-check netlists the testbench schematic with the build that comes with the machine, which this script does not install" >&2
+  exit 1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice" ]; then
   echo "setup: no IHP SG13G2 kit under ${PDK_ROOT:-/opt/pdk}" >&2
   exit 1
