@@ -25,6 +25,13 @@ if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
   quit 1
 end
 dc vin 0.1 0.4 0.005
+
+* keep the sweep for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata accuracy.txt v(in) v(out_economy) v(out_fast)
+
+* worst error from twice the input
 let error_economy = v(out_economy) - 2 * v(in)
 let error_fast = v(out_fast) - 2 * v(in)
 let error_economy_mv = 1e3 * vecmax(abs(error_economy))

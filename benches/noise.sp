@@ -25,5 +25,13 @@ let in_fast_nv = 1e9 * inoise_spectrum
 let out_fast_nv = 1e9 * onoise_spectrum
 echo "in_fast_nv = $&in_fast_nv"
 echo "out_fast_nv = $&out_fast_nv"
+
+* input noise spectrum, for the datasheet
+* The single-point run above leaves no integrated plot, so the sweep's spectrum is noise2.
+noise v(out) vin dec 10 10 10meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end
