@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit signoff sim results gds layout layout-png rules crossings attempts clean
+.PHONY: setup demo test unit signoff sim results gds layout layout-png rules crossings attempts datasheet-data datasheet clean
 
 # install the Python packages into a local environment
 setup:
@@ -64,6 +64,17 @@ crossings:
 # the recorded output-stage attempts on the fast-range gain at the output ends
 attempts:
 	$(PYTHON) scripts/gain_attempts.py
+
+# the datasheet's plot simulations, one ngspice at a time, outside CI
+datasheet-data: layout
+	$(PYTHON) scripts/datasheet.py data
+
+# the datasheet's plots and its table from a sign-off run, e.g. make datasheet COMMIT=1b47db8
+VALUES ?= build/signoff/balnest/spec/values.csv
+datasheet:
+	@test -n "$(COMMIT)" || { echo "make datasheet: name the commit of the sign-off run behind $(VALUES), e.g. COMMIT=1b47db8" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py plots
+	$(PYTHON) scripts/datasheet.py table --values $(VALUES) --commit "$(COMMIT)"
 
 clean:
 	rm -rf build

@@ -83,6 +83,12 @@ def source(row, netlists, drawn):
 
 def read_values(path, corners=CORNERS):
     """Rows of (row, corner, value, unit, netlist) from signoff's values.csv."""
+    return [(name, corner, value, unit, netlist)
+            for name, corner, _, value, unit, netlist in read_records(path, corners)]
+
+
+def read_records(path, corners=CORNERS):
+    """Rows of (row, corner, where, value, unit, netlist) from signoff's values.csv."""
     if not os.path.isfile(path):
         raise TableError(f"{path}: no values (has `signoff run {CONFIG}` run?)")
     values = []
@@ -102,7 +108,7 @@ def read_values(path, corners=CORNERS):
                 number_value = float(value)
             except ValueError:
                 raise TableError(f"{path}:{number}: unreadable value '{value}'") from None
-            values.append((name, corner, number_value, unit, netlist))
+            values.append((name, corner, where, number_value, unit, netlist))
     return values
 
 
