@@ -1,4 +1,4 @@
-"""Datasheet table and plots"""
+# balnest datasheet table and plots
 
 import argparse
 import math

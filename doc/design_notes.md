@@ -230,3 +230,19 @@ after 0.26 µs at fast, 5.2 µs at tt and 161 µs at slow.
 Fix: the held case is read at 100 ns. The working start-up reads at least
 0.35 µA there, and the planted fault reads 0.0035 µA at fast, so it fails
 `startup` at every corner.
+
+## The model's settling ran 13% fast at the fast corner
+
+Seen: with its transconductance from equation (13) of the NCM paper and the
+simulated unit gm, the model settled the 0.3 V fast-range step into 1 nF in
+6.96 µs at the fast corner, against 7.97 µs on the transistors (12.8%, with
+6.6% at tt and 4.6% at slow). The `model` bench ran once at each corner.
+
+Cause: equation (13) takes every mirror at its nominal ratio. The simulated
+core Gm is 18% below it at the fast corner (1.54 mS against 1.81 mS) and 13%
+above it in economy at tt, since the mirror devices do not all sit at one
+Vds and one inversion level.
+
+Fix: the model takes the core's own Gm from the core deck for its gain and
+settling, and prints the equation's figure beside it (`gm_equation_*_us`).
+The error is now 3.2% at tt, 2.6% at slow and 3.4% at fast.
