@@ -1,6 +1,6 @@
 # balnest
 
-balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copies an on-chip DAC voltage at a gain of two onto a pin that carries 0.1 nF to 10 nF of decoupling. The amplifier is a single-stage three-step nested-current-mirror (NCM) transconductor, so the pin capacitance sets the dominant pole and no compensation capacitor is needed. A constant-gm beta multiplier biases it, and the static pin RANGE scales every bias current, the divider current included, by ten. The circuit uses sg13_lv transistors and the kit's rhigh resistors only, for 1.08 V to 1.32 V and −20 C to 85 C. The amplifier core is drawn from the kit's Magic device generators, with its units in common centroid, and every row whose bench holds the core simulates its extraction.
+balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copies an on-chip DAC voltage at a gain of two onto a pin that carries 0.1 nF to 10 nF of decoupling. The amplifier is a single-stage three-step nested-current-mirror (NCM) transconductor, so the pin capacitance sets the dominant pole and no compensation capacitor is needed. A constant-gm beta multiplier biases it, and the static pin RANGE scales every bias current, the divider current included, by ten. The circuit uses sg13_lv transistors and the kit's rhigh resistors only, for 1.08 V to 1.32 V and −20 C to 85 C. The amplifier core is drawn from the kit's Magic device generators, with its units in common centroid, and every row whose bench holds the core simulates its extraction. A Python model of the buffer's errors, slewing and noise takes its parameters from block simulations at each corner and is held to the transistors' fast-range settling. The datasheet, written for users of the block, is `doc/datasheet.md`.
 
 ![The drawn amplifier core](doc/ncm_amplifier_layout.png)
 
@@ -102,12 +102,12 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints.
 | RANGE left open | A weak NMOS pull-down in bias_mirrors, gated from VBN, holds the pin at VSS, so the buffer runs in economy. | `bias_mirrors` bench: `range_open_v` and `open_ratio` (tail current with the pin open over economy) at every corner |
 | RANGE changed while running | Bias and divider switch together, and OUT returns to twice IN within the settling time of the new range. | `function` (economy to fast) and `function_long` (both ways): the error after each settled step |
 | IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 12 mV of twice IN from IN = 50 mV to 550 mV, reads 14 mV (economy) and 22 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V. Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
-| Load under 0.1 nF | Not specified and not simulated. The divider pole then comes closer to the loop crossover and the phase margin falls. | none |
-| Load over 10 nF | Not specified and not simulated. The load stays the dominant pole, so the loop stays stable by design, and settling slows in proportion to the load. | none; `loop` reads 90 degrees of phase margin at 10 nF |
+| Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 58.5 degrees in economy and 59.7 degrees in fast, with the divider pole 3.8 and 5.8 times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run |
+| Load over 10 nF | Not specified. The load stays the dominant pole, so the loop stays stable (90 degrees at 22 nF in both ranges, same run), and settling slows in proportion to the load. | the same run; settling against load in doc/model_records.md |
 
 ## Using it
 
-You need the machine's own tools: ngspice 45 with OSDI, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the machine's own tools: ngspice 45 with OSDI, Magic, Netgen, KLayout and xschem, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Set up a fresh machine and run the buffer's main job, the whole buffer at the typical corner printing OUT against twice IN:
 
@@ -132,6 +132,10 @@ While designing, `make sim BENCH=loop CORNER=slow` draws and extracts the core, 
 | `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
 | `make attempts` | reruns the recorded output-stage attempts on `gain_fast_ends` into signoff/attempts/ |
 | `make results` | writes the table above from the last sign-off run |
+| `make schematic-check` | netlists xschem/balnest_tb.sch with xschem into build/xschem/ and runs it in ngspice; fails unless OUT ends within 20 mV of twice IN (part of `make test`) |
+| `make model-records` | settling against load and the noise spectrum from the model at tt, with transistor points, into doc/model_records.md and two plots, outside CI |
+| `make datasheet-data` | runs the datasheet's plot simulations one at a time into build/datasheet/ (about 5 minutes), outside CI |
+| `make datasheet COMMIT=<hash>` | redraws the datasheet plots in doc/ and writes the table in doc/datasheet.md from the last sign-off run, which COMMIT names |
 
 ## Layout of the repository
 
@@ -139,8 +143,10 @@ While designing, `make sim BENCH=loop CORNER=slow` draws and extracts the core, 
 |---|---|
 | circuits | one subcircuit a block, and the top level `balnest`; each device carries the reason for its size; a comment in `beta_multiplier` says which of its regular lines a short loop typed out |
 | layout | the Magic Tcl script that draws the amplifier core from the kit's device generators |
+| model | the Python model of the buffer, the reading of its block simulations and the `model` bench that holds it to the transistors |
+| xschem | the symbol of the top level, its testbench schematic and the xschemrc that finds the kit's libraries |
 | benches | the ngspice testbenches that `signoff/balnest.toml` runs |
 | scripts | the measurements that the benches hand their data to, the device naming of the extraction, the layout rule measurements, the table writers and set-up |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests | the project's own tests, with their cases and planted faults |
-| doc | the design review, the design notes, the generated crossings table and the picture of the drawn core |
+| doc | the datasheet and its plots, the design review, the design notes, the generated crossings table and model records, and the picture of the drawn core |
