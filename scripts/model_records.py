@@ -99,12 +99,27 @@ def transistor_noise(out):
 
 # Plots
 
-def plot_settling(settling, transistor, path):
+def new_axes():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    return plt.subplots(figsize=(6.4, 4.0), dpi=100)
+
+
+def save(figure, axes, title, path):
+    import matplotlib.pyplot as plt
+
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_settling(settling, transistor, path):
+    figure, axes = new_axes()
     for name, colour in (("economy", "tab:blue"), ("fast", "tab:red")):
         axes.loglog([1e9 * load for load in LOADS], [1e6 * settling[(name, load)] for load in LOADS],
                     color=colour, label=f"{name}, model")
@@ -117,20 +132,11 @@ def plot_settling(settling, transistor, path):
     axes.axhline(600, color="tab:blue", linestyle=":", linewidth=1)
     axes.set_xlabel("load (nF)")
     axes.set_ylabel("1% settling of 0.3 V (us)")
-    axes.set_title(f"Settling against load, {CORNER}")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, axes, f"Settling against load, {CORNER}", path)
 
 
 def plot_noise(noise, spectrum, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = new_axes()
     axes.loglog(NOISE_HZ, [1e9 * value for value in noise["fast"]], color="tab:red", label="fast, model")
     axes.loglog(NOISE_HZ, [1e9 * value for value in noise["economy"]], color="tab:blue", label="economy, model")
     if spectrum is not None:
@@ -140,12 +146,7 @@ def plot_noise(noise, spectrum, path):
     axes.axhline(150, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title(f"Input-referred noise, divider included, {CORNER}")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    save(figure, axes, f"Input-referred noise, divider included, {CORNER}", path)
 
 
 # Record
