@@ -128,5 +128,5 @@ These items are open, and each is listed in `signoff/pending`.
 
 - The fast range's open-loop gain at the output's low end (OUT = 0.2 V) with the supply at 1.08 V falls to 39.0 dB at the fast corner, against the project's own bar of 40 dB (the specification asks 40 dB at mid-supply, which is met). Three recorded changes to the output-stage units did not reach 40 dB. The static error there is still within the 20 mV limit.
 - The same figure misses 40 dB at two more crossings of process and temperature at 1.08 V (39.8 dB and 40.0 dB).
-- The economy gain at the typical corner is 47.8 dB against the stretch goal of 50 dB.
+- The economy gain at the typical corner is 47.8 dB against the stretch goal of 50 dB. Stacked output-mirror units reach 51.6 dB, but cost offset, noise and economy settling margin, so the design does not use them (design notes, "The economy gain stretch is out of reach without giving up margin").
 - The four-step variant for heavier loads is not built.

@@ -246,3 +246,58 @@ Vds and one inversion level.
 Fix: the model takes the core's own Gm from the core deck for its gain and
 settling, and prints the equation's figure beside it (`gm_equation_*_us`).
 The error is now 3.2% at tt, 2.6% at slow and 3.4% at fast.
+
+## The economy gain stretch is out of reach without giving up margin
+
+Seen: the stretch row `gain_economy_typical` reads 47.84 dB at tt against
+50 dB (`signoff run signoff/balnest.toml` at commit 5864524).
+
+Cause: the economy DC gain is Gm·(r_out ∥ R_div). The model bench at tt gives
+Gm = 251 µS, r_out = 1.44 MΩ for the core and R_div = 3.0 MΩ for the economy
+divider, hence 47.8 dB. With no divider load the same core would give 51.2 dB.
+The divider-pole ratio (`divider_pole_economy`, at least 5, 7.68 at tt)
+falls in proportion to R_div, which caps R_div near 4.6 MΩ and the gain near
+48.8 dB. Only the core's output resistance, that of the M9 and M10 units, can
+reach 50 dB.
+
+Three attempts, each run with the attempt's netlist and the design's other
+blocks. The first two were full `signoff run signoff/balnest.toml` passes with
+the core drawn and extracted; the third ran `loop` at tt, slow and fast
+(`signoff sim`). The figures are each row's worst over the corners.
+
+| Figure | Design | 1: stacked M8/M9, M4–M7 8 µm by 2 µm | 2: stacked M8/M9, M4–M7 4 µm by 4 µm | 3: economy divider 1.5 times |
+|---|---|---|---|---|
+| gain_economy_typical (dB, tt) | 47.84 | 51.58 | 51.33 | 48.71 |
+| divider_pole_economy | 7.68 | 9.29 | 9.26 | 4.58 (fails) |
+| gain_fast (dB) | 42.82 | 43.97 | 42.29 | not run |
+| gain_fast_ends (dB, project row) | 39.02 | 40.18 | 38.21 | not run |
+| offset_fast (sigma, mV) | 1.870 | 2.100 | 1.931 | not run |
+| offset_economy (sigma, mV) | 1.109 | 1.139 | 1.348 | not run |
+| noise_fast (nV/√Hz) | 110.7 | 112.7 | 111.3 | not run |
+| settle_fast (µs) | 19.84 | 20.63 | 20.54 | not run |
+| settle_economy (µs) | 141.4 | 172.4 | 171.7 | not run |
+
+1. Every M8 and M9 unit a stack of a 16 µm by 0.5 µm lower and a 16 µm by
+   1.5 µm upper device, with the M4 to M7 units at 8 µm by 2 µm to give M7
+   headroom under the M8 stack, whose W/L of 8 sets a lower gate voltage. It
+   meets the stretch and every locked row, and `gain_fast_ends` too, but the
+   five rows below the divider pole in the table lose margin. The economy
+   settling loses most. The likely cause is the mirror ratio: the single long
+   M9 units, with their low output resistance, passed more than four times the
+   M8 current at a high OUT, and the stacked units mirror closer to four; the
+   economy supply current at tt falls from 6.41 µA to 5.84 µA with them, and
+   the slew current falls with it. `offset_fast` follows the W/L of M4 to M7:
+   attempt 2, with them back at W/L 1, reads 1.931 mV. The patch is kept in
+   doc/attempts/stacked_output_units.patch.
+2. The same stack with M4 to M7 left at 4 µm by 4 µm, to keep the offset. The
+   offsets still rise, and at the fast corner `gain_fast` and `gain_fast_ends`
+   fall below the design's, with the M10 headroom at OUT = 0.8 V down from
+   49.6 mV to 42.7 mV (`headroom_m10_fast`).
+3. The economy divider at 27 units a leg instead of 18 (4.5 MΩ), the design's
+   core unchanged: 48.71 dB at tt, as the analysis says, while
+   `divider_pole_economy` falls to 4.58 at tt and 4.92 at slow, under its limit
+   of 5, and `pm_economy` to 69.0° at tt.
+
+Outcome: the design keeps its units. The stretch is reachable (attempt 1) only
+by spending margin on the offset, noise and settling rows, so it stays in
+signoff/pending as unmet with 47.84 dB.
