@@ -18,7 +18,9 @@ CORNER = "tt"
 FOLDER = "build/records"
 RECORD = "doc/model_records.md"
 LOADS = (100e-12, 220e-12, 470e-12, 1e-9, 2.2e-9, 4.7e-9, 10e-9)
-TRANSISTOR_LOADS = ("100p", "1n", "10n")
+# The settle bench holds each step for 700 us, which the economy range outlasts
+# at 10 nF (about 780 us by the model), so the largest transistor point is 4.7 nF.
+TRANSISTOR_LOADS = ("100p", "1n", "4.7n")
 NOISE_HZ = tuple(10.0 ** exponent for exponent in np.arange(0, 6.01, 0.25))
 STEP_LOW, STEP_HIGH = 0.225, 0.375
 
@@ -83,7 +85,7 @@ def transistor_settling(out):
                          for start, end in SETTLE_STEPS.values()]
                 points[(name, load)] = 1e6 * max(times)
             except MeasureError as error:
-                points[(name, load)] = f"none: {error}"
+                points[(name, load)] = f"none: {error}".replace(ROOT + os.sep, "")
     return code, points
 
 
