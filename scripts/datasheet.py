@@ -474,7 +474,7 @@ def run_simulations(data):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="balnest datasheet table and plots")
     parser.add_argument("action", choices=("data", "plots", "table"))
     parser.add_argument("--data", default=DATA, help="folder of the plot simulations")
     parser.add_argument("--values", default=results_table.VALUES, help="values.csv of a sign-off run")
