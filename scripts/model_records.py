@@ -130,8 +130,8 @@ def plot_settling(settling, transistor, path):
         if points:
             axes.loglog([1e9 * x for x, _ in points], [y for _, y in points], "o", color=colour,
                         label=f"{name}, transistors")
-    axes.axhline(60, color="tab:red", linestyle=":", linewidth=1)
-    axes.axhline(600, color="tab:blue", linestyle=":", linewidth=1)
+    axes.axhline(60, color="tab:red", linestyle=":", linewidth=1, label="fast limit, at 1 nF")
+    axes.axhline(600, color="tab:blue", linestyle=":", linewidth=1, label="economy limit, at 1 nF")
     axes.set_xlabel("load (nF)")
     axes.set_ylabel("1% settling of 0.3 V (us)")
     save(figure, axes, f"Settling against load, {CORNER}", path)
@@ -145,7 +145,7 @@ def plot_noise(noise, spectrum, path):
         frequency, density = spectrum
         keep = (frequency >= NOISE_HZ[0]) & (frequency <= NOISE_HZ[-1])
         axes.loglog(frequency[keep][::5], 1e9 * density[keep][::5], "o", color="tab:red", label="fast, transistors")
-    axes.axhline(150, color="grey", linestyle=":", linewidth=1)
+    axes.axhline(150, color="grey", linestyle=":", linewidth=1, label="fast stretch limit, at 10 kHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     save(figure, axes, f"Input-referred noise, divider included, {CORNER}", path)
