@@ -51,7 +51,7 @@ the table again from the last run.
 | startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | schematic |
 | function | ≤ 20 mV | 2.655 | 3.368 | 3.585 | extracted core |
 | function_typical | ≤ 20 mV | 5.107 | — | — | extracted core |
-| model_settling | ≤ 15 % | — | — | — | no figure yet |
+| model_settling | ≤ 15 % | 2.488 | 2.874 | 3.373 | model |
 | gain_economy_typical (stretch) | ≥ 50 dB | 47.84 | — | — | extracted core |
 | noise_fast (stretch) | ≤ 150 nV/rtHz | 102.7 | 96.97 | 110.7 | extracted core |
 | tail_ratio | 9 to 11 | 9.883 | 9.903 | 9.388 | schematic |
@@ -73,15 +73,16 @@ the table again from the last run.
 
 <!-- end of results -->
 
-The table comes from `.ci/run` of commit 1b47db8 in a fresh clone. Its
-`signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: the two failing
-items, `model_settling` (no model yet) and the project's own
-`gain_fast_ends` (39.0 dB at the fast corner with VDD at 1.08 V, recorded as
-out of reach), are listed in `signoff/pending`. That is not a sign-off. Its
-`signoff run signoff/ncm_amplifier.toml` ended in `SIGNOFF PASS` for the
-drawn core alone (DRC, LVS, the core's gain rows and the planted layout
-fault). Every row at the crossings of the specification's ranges, outside CI,
-is in `doc/crossings.md`.
+The table comes from `.ci/run` of commit 349f808 in a fresh clone. Its
+`signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: the one failing
+item, the project's own `gain_fast_ends` (39.0 dB at the fast corner with VDD
+at 1.08 V, recorded as out of reach), is listed in `signoff/pending`, as is
+the unmet stretch row `gain_economy_typical`. That is not a sign-off. The
+model row `model_settling` is met at every corner (2.5% at tt, 2.9% at slow,
+3.4% at fast). The same run's `signoff run signoff/ncm_amplifier.toml` ended in
+`SIGNOFF PASS` for the drawn core alone (DRC, LVS, the core's gain rows and
+the planted layout fault). Every row at the crossings of the specification's
+ranges, outside CI, is in `doc/crossings.md`.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
