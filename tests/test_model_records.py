@@ -49,10 +49,10 @@ def test_load_names():
     assert model_records.load_value("100p") == pytest.approx(100e-12)
     assert model_records.load_value("10n") == pytest.approx(10e-9)
     assert model_records.load_value("4.7n") == pytest.approx(4.7e-9)
+    with pytest.raises(MeasureError, match="not a number"):
+        model_records.load_value("10x")
 
 
 def test_every_transistor_point_is_a_modelled_load():
     for label in model_records.TRANSISTOR_LOADS:
         assert any(math.isclose(model_records.load_value(label), load) for load in model_records.LOADS)
-    with pytest.raises(MeasureError, match="not a number"):
-        model_records.load_value("10x")
