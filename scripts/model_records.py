@@ -11,6 +11,7 @@ import numpy as np
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import balnest_model  # noqa: E402
+from model_bench import STEP_HIGH, STEP_LOW  # noqa: E402
 from measure import SETTLE_STEPS, MeasureError, read_table, settling_time  # noqa: E402
 
 CONFIG = "signoff/balnest.toml"
@@ -22,7 +23,6 @@ LOADS = (100e-12, 220e-12, 470e-12, 1e-9, 2.2e-9, 4.7e-9, 10e-9)
 # at 10 nF (about 780 us by the model), so the largest transistor point is 4.7 nF.
 TRANSISTOR_LOADS = ("100p", "1n", "4.7n")
 NOISE_HZ = tuple(10.0 ** exponent for exponent in np.arange(0, 6.01, 0.25))
-STEP_LOW, STEP_HIGH = 0.225, 0.375
 
 
 # Model
