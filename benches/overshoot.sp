@@ -28,6 +28,10 @@ if abs(v(out_economy) - 0.5) gt 0.05 or abs(v(out_fast) - 0.5) gt 0.05
   quit 1
 end
 tran 20n 220u 0 50n
+
+* step windows for the measurement
+echo up 20e-6 120e-6 > overshoot_windows.txt
+echo down 120e-6 220e-6 >> overshoot_windows.txt
 wrdata overshoot.txt v(in) v(out_economy) v(out_fast)
 .endc
 .end

@@ -28,6 +28,10 @@ if abs(v(out_economy) - 0.45) gt 0.05 or abs(v(out_fast) - 0.45) gt 0.05
   quit 1
 end
 tran 0.1u 1420u 0 0.2u
+
+* step windows for the measurement
+echo up 20e-6 720e-6 > settle_windows.txt
+echo down 720e-6 1420e-6 >> settle_windows.txt
 wrdata settle.txt v(in) v(out_economy) v(out_fast)
 .endc
 .end

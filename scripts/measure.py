@@ -186,26 +186,48 @@ def bench_loop(folder):
     return figures
 
 
-SETTLE_STEPS = {"up": (20e-6, 720e-6), "down": (720e-6, 1420e-6)}
-SMALL_STEPS = {"up": (20e-6, 120e-6), "down": (120e-6, 220e-6)}
+def read_windows(path):
+    """Rows of a step name and the start and end of its window, in s, as a deck writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no list of step windows")
+    windows = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3:
+                raise MeasureError(f"{path}:{number}: unreadable window '{line.strip()}'")
+            try:
+                start, end = float(words[1]), float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable time in '{line.strip()}'") from None
+            if not 0 <= start < end:
+                raise MeasureError(f"{path}:{number}: the window ends before it starts")
+            windows[words[0]] = (start, end)
+    if not windows:
+        raise MeasureError(f"{path}: no step windows")
+    return windows
 
 
 def bench_settle(folder):
     table = read_table(os.path.join(folder, "settle.txt"), ["time", "v(in)", "v(out_economy)", "v(out_fast)"])
+    windows = read_windows(os.path.join(folder, "settle_windows.txt"))
     figures = {}
     for name in RANGES:
         out = table[f"v(out_{name})"]
-        times = [settling_time(table["time"], out, start, end) for start, end in SETTLE_STEPS.values()]
+        times = [settling_time(table["time"], out, start, end) for start, end in windows.values()]
         figures[f"settle_{name}_us"] = 1e6 * max(times)
     return figures
 
 
 def bench_overshoot(folder):
     table = read_table(os.path.join(folder, "overshoot.txt"), ["time", "v(in)", "v(out_economy)", "v(out_fast)"])
+    windows = read_windows(os.path.join(folder, "overshoot_windows.txt"))
     figures = {}
     for name in RANGES:
         out = table[f"v(out_{name})"]
-        peaks = [overshoot_percent(table["time"], out, start, end) for start, end in SMALL_STEPS.values()]
+        peaks = [overshoot_percent(table["time"], out, start, end) for start, end in windows.values()]
         figures[f"overshoot_{name}_pct"] = max(peaks)
     return figures
 

@@ -12,7 +12,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import balnest_model  # noqa: E402
 from model_bench import STEP_HIGH, STEP_LOW  # noqa: E402
-from measure import SETTLE_STEPS, MeasureError, read_table, settling_time  # noqa: E402
+from measure import MeasureError, read_table, read_windows, settling_time  # noqa: E402
 
 CONFIG = "signoff/balnest.toml"
 CORNER = "tt"
@@ -81,8 +81,9 @@ def transistor_settling(out):
         for name in ("economy", "fast"):
             try:
                 table = read_table(path, ["time", f"v(out_{name})"])
+                windows = read_windows(os.path.join(os.path.dirname(path), "settle_windows.txt"))
                 times = [settling_time(table["time"], table[f"v(out_{name})"], start, end)
-                         for start, end in SETTLE_STEPS.values()]
+                         for start, end in windows.values()]
                 points[(name, load)] = 1e6 * max(times)
             except MeasureError as error:
                 points[(name, load)] = f"none: {error}".replace(ROOT + os.sep, "")

@@ -127,12 +127,23 @@ def test_gain_error_takes_the_largest_in_either_order():
 
 # Bench post scripts
 
+SETTLE_STEPS = {"up": (20e-6, 720e-6), "down": (720e-6, 1420e-6)}
+SMALL_STEPS = {"up": (20e-6, 120e-6), "down": (120e-6, 220e-6)}
+
+
+def write_windows(path, windows):
+    with open(path, "w") as handle:
+        for name, (start, end) in windows.items():
+            handle.write(f"{name} {start:g} {end:g}\n")
+
+
 def write_settle_case(folder, up_tau, down_tau):
     time = np.linspace(0, 1420e-6, 28401)
+    write_windows(os.path.join(folder, "settle_windows.txt"), SETTLE_STEPS)
     columns = {"time": time, "v(in)": np.full_like(time, 0.3)}
     for name in measure.RANGES:
         value = np.full_like(time, 0.45)
-        (up_start, up_end), (down_start, down_end) = measure.SETTLE_STEPS.values()
+        (up_start, up_end), (down_start, down_end) = SETTLE_STEPS.values()
         value = np.where(time >= up_start, first_order_step(time, up_start, 0.45, 0.75, up_tau), value)
         value = np.where(time >= down_start, first_order_step(time, down_start, 0.75, 0.45, down_tau), value)
         columns[f"v(out_{name})"] = value
@@ -155,8 +166,9 @@ def ringing_step(time, start, before, after, tau, period):
 
 def write_overshoot_case(folder, up_ring, down_ring):
     time = np.linspace(0, 220e-6, 44001)
+    write_windows(os.path.join(folder, "overshoot_windows.txt"), SMALL_STEPS)
     columns = {"time": time, "v(in)": np.full_like(time, 0.25)}
-    (up_start, _), (down_start, _) = measure.SMALL_STEPS.values()
+    (up_start, _), (down_start, _) = SMALL_STEPS.values()
     for name in measure.RANGES:
         value = np.full_like(time, 0.5)
         value = np.where(time >= up_start, ringing_step(time, up_start, 0.5, 0.51, up_ring, 2e-6), value)
@@ -180,13 +192,14 @@ def test_overshoot_bench_takes_the_larger_peak(tmp_path, up_ring, down_ring):
 
 def test_overshoot_bench_ignores_an_undershoot(tmp_path):
     time = np.linspace(0, 220e-6, 44001)
-    (up_start, _), (down_start, _) = measure.SMALL_STEPS.values()
+    (up_start, _), (down_start, _) = SMALL_STEPS.values()
     # an output that falls below its start before rising is no overshoot
     dip = np.where((time > up_start) & (time < up_start + 1e-6), -0.002, 0.0)
     value = np.where(time > up_start, 0.51, 0.5) + dip
     value = np.where(time > down_start, 0.5, value)
     columns = {"time": time, "v(in)": np.full_like(time, 0.25), "v(out_economy)": value, "v(out_fast)": value}
     write_table(os.path.join(tmp_path, "overshoot.txt"), columns)
+    write_windows(os.path.join(tmp_path, "overshoot_windows.txt"), SMALL_STEPS)
     figures = measure.bench_overshoot(str(tmp_path))
     assert figures["overshoot_fast_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -371,3 +384,27 @@ def test_yield_rejects_a_short_or_garbled_ratio_file(tmp_path):
     path.write_text("\n".join(fast_left) + "\n")
     with pytest.raises(MeasureError, match="fast range, half [lr], not 3"):
         measure.bench_yield(str(tmp_path))
+
+
+def test_settle_bench_reads_its_windows_from_the_deck(tmp_path):
+    # with only the down step's window, the slower up step is not read
+    write_settle_case(tmp_path, 10e-6, 4e-6)
+    write_windows(os.path.join(tmp_path, "settle_windows.txt"), {"down": (720e-6, 1420e-6)})
+    figures = measure.bench_settle(str(tmp_path))
+    assert figures["settle_fast_us"] == pytest.approx(1e6 * 4e-6 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no list of step windows"),
+    ("", "no step windows"),
+    ("up 20e-6\n", "unreadable window"),
+    ("up 20e-6 early\n", "unreadable time"),
+    ("up 720e-6 20e-6\n", "ends before it starts"),
+])
+def test_windows_missing_or_garbled_fail(tmp_path, text, message):
+    path = os.path.join(tmp_path, "settle_windows.txt")
+    if text is not None:
+        with open(path, "w") as handle:
+            handle.write(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_windows(path)
