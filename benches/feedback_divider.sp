@@ -7,7 +7,7 @@ feedback divider ratio, switches and pole
 vsup vdd 0 {vdd}
 vout out 0 dc {out_level} ac 0
 vrange range_source 0 dc {range_level*vdd} pwl(0 0 20u 0 21u {vdd})
-rrange range_source range 10k
+xrrange range_source range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * divider under test
 x1 out fb vdd 0 range feedback_divider

@@ -6,10 +6,10 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vin in 0 pwl(0 0.2 700u 0.2 700.1u 0.3 1500u 0.3 1500.1u 0.15 1700u 0.15)
 vrange rangesource 0 pwl(0 0 1400u 0 1401u {vdd})
-rrange rangesource range 10k
+xrrange rangesource range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * buffer and load
-rsource in in_buffer 10k
+xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xbuffer vdd 0 in_buffer out range balnest
 cl out 0 {cload}
 

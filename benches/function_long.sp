@@ -6,10 +6,10 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vin in 0 pwl(0 0.1 3m 0.1 3.0001m 0.4 6m 0.4 6.0001m 0.25 9.5m 0.25 9.5001m 0.1 10m 0.1 10.0001m 0.4 10.5m 0.4 10.5001m 0.2 14m 0.2)
 vrange rangesource 0 pwl(0 0 9m 0 9.001m {vdd} 11m {vdd} 11.001m 0)
-rrange rangesource range 10k
+xrrange rangesource range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * buffer and load
-rsource in in_buffer 10k
+xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xbuffer vdd 0 in_buffer out range balnest
 cl out 0 {cload}
 

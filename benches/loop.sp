@@ -5,11 +5,11 @@
 * supply, input and range pins
 vdd vdd 0 {vdd}
 vin in 0 {vin}
-rsource_economy in inp_economy 10k
-rsource_fast in inp_fast 10k
-rrange_economy range_economy 0 10k
+xrsource_economy in inp_economy 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrsource_fast in inp_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * economy buffer, broken at OUT and probed at FB
 xreference_economy vdd 0 vbn_economy beta_multiplier

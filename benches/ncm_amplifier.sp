@@ -22,7 +22,7 @@ cw_vbt vbt 0 5f
 
 * Step the input from mid-supply output through the three checkpoints
 vin source 0 pwl(0 {inmid} {hold} {inmid} {hold+1u} 0.1 {2*hold} 0.1 {2*hold+1u} 0.25 {3*hold} 0.25 {3*hold+1u} 0.4 {4*hold} 0.4)
-rin source inp 10k
+xrin source inp 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * Close the loop as a gain-of-two buffer
 x1 vdd_amp 0 inp inn out vbt ncm_amplifier

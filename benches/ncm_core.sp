@@ -13,7 +13,7 @@ xdiode_economy vbt_economy vbt_economy vdd vdd sg13_lv_pmos w=8u l=2u
 xdiode_fast vbt_fast vbt_fast vdd vdd sg13_lv_pmos w=8u l=2u
 
 * Economy core as a gain-of-two buffer, broken at INN for AC
-rin_economy source inp_economy 10k
+xrin_economy source inp_economy 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xeconomy vdd 0 inp_economy inn_economy out_economy vbt_economy ncm_amplifier
 vinject_economy inn_economy fb_economy dc 0 ac 1
 cload_economy out_economy 0 100p
@@ -21,7 +21,7 @@ xtop_economy out_economy fb_economy 0 divider_leg
 xbottom_economy fb_economy 0 0 divider_leg
 
 * Fast core, the same with the fast legs beside the economy ones
-rin_fast source inp_fast 10k
+xrin_fast source inp_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xfast vdd 0 inp_fast inn_fast out_fast vbt_fast ncm_amplifier
 vinject_fast inn_fast fb_fast dc 0 ac 1
 cload_fast out_fast 0 100p

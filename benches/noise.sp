@@ -6,10 +6,10 @@
 vdd vdd 0 {vdd}
 vin in 0 dc 0.3 ac 1
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
-* the source resistor is the DAC's, so it is kept silent here
-rsource in in_fast 10k noisy=0
+* The kit resistor stands for the DAC's source and adds its own 13 nV/rtHz, because it cannot be silenced.
+xrsource in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xfast vdd 0 in_fast out range_fast balnest
 cl out 0 {cload}
 

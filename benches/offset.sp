@@ -5,15 +5,15 @@
 * supply, input and range pins
 vdd vdd 0 {vdd}
 vin in 0 0.25
-rrange_economy range_economy 0 10k
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * one buffer in each range
-rsource_economy in in_economy 10k
+xrsource_economy in in_economy 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xeconomy vdd 0 in_economy out_economy range_economy balnest
 cl_economy out_economy 0 {cload}
-rsource_fast in in_fast 10k
+xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xfast vdd 0 in_fast out_fast range_fast balnest
 cl_fast out_fast 0 {cload}
 

@@ -6,14 +6,14 @@
 vdd_economy vdd_economy 0 pwl(0 0 10u {vdd})
 vdd_fast vdd_fast 0 pwl(0 0 10u {vdd})
 vin in 0 0.3
-rrange_economy range_economy 0 10k
-rrange_fast vdd_fast range_fast 10k
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_fast vdd_fast range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * one buffer in each range
-rsource_economy in in_economy 10k
+xrsource_economy in in_economy 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xeconomy vdd_economy 0 in_economy out_economy range_economy balnest
 cl_economy out_economy 0 {cload}
-rsource_fast in in_fast 10k
+xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xfast vdd_fast 0 in_fast out_fast range_fast balnest
 cl_fast out_fast 0 {cload}
 
