@@ -1,44 +1,45 @@
 * beta multiplier start-up
+.include ../circuits/balnest.sp
 .param vdd=1.2
+.param cload=1n
 .options method=gear reltol=1e-4
 
-* Supplies for the three cases
+* Supplies and the DAC input for the three cases
 vsup_fast vdd_fast 0 pwl(0 0 1u {vdd})
 vsup_slow vdd_slow 0 pwl(0 0 1m {vdd})
 vsup_held vdd_held 0 {vdd}
+vin in 0 0.3
 
+* Each case is a whole buffer in the fast range, so VBN and VBT carry their real loads
 * Fast ramp case
-xref_fast vdd_fast 0 vbn_fast beta_multiplier
-xmir_fast vdd_fast 0 vbn_fast range_fast vbt_fast bias_mirrors
-rrange_fast range_fast vdd_fast 5k
-xtail_fast tail_fast vbt_fast vdd_fast vdd_fast sg13_lv_pmos w=8u l=2u m=14
-etail_fast tail_fast 0 vdd_fast 0 0.58
+xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_fast range_fast vdd_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer_fast vdd_fast 0 in_fast out_fast range_fast balnest
+cl_fast out_fast 0 {cload}
 
 * Slow ramp case
-xref_slow vdd_slow 0 vbn_slow beta_multiplier
-xmir_slow vdd_slow 0 vbn_slow range_slow vbt_slow bias_mirrors
-rrange_slow range_slow vdd_slow 5k
-xtail_slow tail_slow vbt_slow vdd_slow vdd_slow sg13_lv_pmos w=8u l=2u m=14
-etail_slow tail_slow 0 vdd_slow 0 0.58
+xrsource_slow in in_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_slow range_slow vdd_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer_slow vdd_slow 0 in_slow out_slow range_slow balnest
+cl_slow out_slow 0 {cload}
 
 * Held supply case, started from the zero-current state
-xref_held vdd_held 0 vbn_held beta_multiplier
-xmir_held vdd_held 0 vbn_held range_held vbt_held bias_mirrors
-rrange_held range_held vdd_held 5k
-xtail_held tail_held vbt_held vdd_held vdd_held sg13_lv_pmos w=8u l=2u m=14
-etail_held tail_held 0 vdd_held 0 0.58
-.ic v(xref_held.vbp)={vdd} v(vbn_held)=0 v(xref_held.src)=0
-.ic v(vbt_held)={vdd} v(xmir_held.fast)=0 v(range_held)={vdd}
-.ic v(xmir_held.range_n)=0 v(xmir_held.range_p)={vdd}
+xrsource_held in in_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_held range_held vdd_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer_held vdd_held 0 in_held out_held range_held balnest
+cl_held out_held 0 {cload}
+.ic v(xbuffer_held.xreference.vbp)={vdd} v(xbuffer_held.vbn)=0 v(xbuffer_held.xreference.src)=0
+.ic v(xbuffer_held.vbt)={vdd} v(xbuffer_held.xbias.fast)=0 v(range_held)={vdd}
+.ic v(xbuffer_held.xbias.range_n)=0 v(xbuffer_held.xbias.range_p)={vdd}
 * The start-up's own nodes start where they sit while the core is stuck; the
 * control section below takes these values from the forced case's operating point.
 .param ic_pull1={vdd} ic_pull2={vdd} ic_pull3={vdd} ic_pull4={vdd} ic_pull5={vdd} ic_pull6={vdd} ic_pull7={vdd} ic_pull8={vdd} ic_pull9={vdd} ic_pull10={vdd}
 + ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_detect={vdd}
-.ic v(xref_held.pull1)={ic_pull1} v(xref_held.pull2)={ic_pull2} v(xref_held.pull3)={ic_pull3} v(xref_held.pull4)={ic_pull4} v(xref_held.pull5)={ic_pull5}
-.ic v(xref_held.pull6)={ic_pull6} v(xref_held.pull7)={ic_pull7} v(xref_held.pull8)={ic_pull8} v(xref_held.pull9)={ic_pull9} v(xref_held.pull10)={ic_pull10}
-.ic v(xref_held.pull11)={ic_pull11} v(xref_held.pull12)={ic_pull12} v(xref_held.pull13)={ic_pull13} v(xref_held.pull14)={ic_pull14} v(xref_held.pull15)={ic_pull15}
-.ic v(xref_held.pull16)={ic_pull16} v(xref_held.pull17)={ic_pull17} v(xref_held.pull18)={ic_pull18} v(xref_held.pull19)={ic_pull19}
-.ic v(xref_held.detect)={ic_detect}
+.ic v(xbuffer_held.xreference.pull1)={ic_pull1} v(xbuffer_held.xreference.pull2)={ic_pull2} v(xbuffer_held.xreference.pull3)={ic_pull3} v(xbuffer_held.xreference.pull4)={ic_pull4} v(xbuffer_held.xreference.pull5)={ic_pull5}
+.ic v(xbuffer_held.xreference.pull6)={ic_pull6} v(xbuffer_held.xreference.pull7)={ic_pull7} v(xbuffer_held.xreference.pull8)={ic_pull8} v(xbuffer_held.xreference.pull9)={ic_pull9} v(xbuffer_held.xreference.pull10)={ic_pull10}
+.ic v(xbuffer_held.xreference.pull11)={ic_pull11} v(xbuffer_held.xreference.pull12)={ic_pull12} v(xbuffer_held.xreference.pull13)={ic_pull13} v(xbuffer_held.xreference.pull14)={ic_pull14} v(xbuffer_held.xreference.pull15)={ic_pull15}
+.ic v(xbuffer_held.xreference.pull16)={ic_pull16} v(xbuffer_held.xreference.pull17)={ic_pull17} v(xbuffer_held.xreference.pull18)={ic_pull18} v(xbuffer_held.xreference.pull19)={ic_pull19}
+.ic v(xbuffer_held.xreference.detect)={ic_detect}
 
 * Zero-current state held by force at full supply: VBN tied to VSS, so the
 * operating point shows where the start-up sits and what it drives into VBN
@@ -61,9 +62,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
 end
 alterparam ic_detect = $&detect_stuck_v
 reset
-save @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] @n.xref_slow.xp_copy.nsg13_lv_pmos[ids]
-+ @n.xref_held.xp_copy.nsg13_lv_pmos[ids] @n.xref_fast.xp_pull1.nsg13_lv_pmos[ids]
-+ @n.xref_slow.xp_pull1.nsg13_lv_pmos[ids] @n.xref_held.xp_pull1.nsg13_lv_pmos[ids]
+save @n.xbuffer_fast.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer_slow.xreference.xp_copy.nsg13_lv_pmos[ids]
++ @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer_fast.xreference.xp_pull1.nsg13_lv_pmos[ids]
++ @n.xbuffer_slow.xreference.xp_pull1.nsg13_lv_pmos[ids] @n.xbuffer_held.xreference.xp_pull1.nsg13_lv_pmos[ids]
 echo "startup: 1 us ramp, 1 ms ramp and held supply from zero current"
 
 * Start from an operating point with the held nodes forced, not with uic.
@@ -74,8 +75,8 @@ tran 10n 1.1m 0 100n
 * Read the ramp cases 20 us after the supply is complete
 let i_fast = -1
 let i_slow = -1
-meas tran i_fast find @n.xref_fast.xp_copy.nsg13_lv_pmos[ids] at=21u
-meas tran i_slow find @n.xref_slow.xp_copy.nsg13_lv_pmos[ids] at=1.02m
+meas tran i_fast find @n.xbuffer_fast.xreference.xp_copy.nsg13_lv_pmos[ids] at=21u
+meas tran i_slow find @n.xbuffer_slow.xreference.xp_copy.nsg13_lv_pmos[ids] at=1.02m
 
 * Read the held case after 100 ns
 * The core also starts without its start device, because the PMOS pair mirrors
@@ -86,9 +87,9 @@ meas tran i_slow find @n.xref_slow.xp_copy.nsg13_lv_pmos[ids] at=1.02m
 * corner, so only a reading this early tells a missing start device from a
 * working one at the fast corner.
 let i_held = -1
-meas tran i_held find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=100n
+meas tran i_held find @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] at=100n
 let i_held_late = -1
-meas tran i_held_late find @n.xref_held.xp_copy.nsg13_lv_pmos[ids] at=1.1m
+meas tran i_held_late find @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] at=1.1m
 
 let iref_fast_ramp_ua = i_fast * 1e6
 let iref_slow_ramp_ua = i_slow * 1e6
@@ -107,9 +108,9 @@ echo "iref_ua = $&iref_ua"
 let pull_held = 1
 let pull_fast = 1
 let pull_slow = 1
-meas tran pull_held find @n.xref_held.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
-meas tran pull_fast find @n.xref_fast.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
-meas tran pull_slow find @n.xref_slow.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_held find @n.xbuffer_held.xreference.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_fast find @n.xbuffer_fast.xreference.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_slow find @n.xbuffer_slow.xreference.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
 let startup_idle_na = 1e9 * max(abs(pull_held), max(abs(pull_fast), abs(pull_slow)))
 echo "startup_idle_na = $&startup_idle_na"
 .endc

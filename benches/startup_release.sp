@@ -1,26 +1,28 @@
 * beta multiplier start-up release
+.include ../circuits/balnest.sp
 .param vdd=1.2
+.param cload=1n
 .options method=gear reltol=1e-4
 
-* Reference with its mirror load
+* Reference loaded by the whole buffer in the fast range
 vsup vdd 0 {vdd}
-xref vdd 0 vbn beta_multiplier
-xmir vdd 0 vbn range vbt bias_mirrors
-rrange range vdd 5k
-xtail tail vbt vdd vdd sg13_lv_pmos w=8u l=2u m=14
-etail tail 0 vdd 0 0.58
+vin in 0 0.3
+xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange range vdd 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer vdd 0 in_buffer out range balnest
+cl out 0 {cload}
 
 * Start from the zero-current state
-.ic v(xref.vbp)={vdd} v(vbn)=0 v(xref.src)=0
-.ic v(vbt)={vdd} v(xmir.fast)=0 v(range)={vdd}
-.ic v(xmir.range_n)=0 v(xmir.range_p)={vdd}
+.ic v(xbuffer.xreference.vbp)={vdd} v(xbuffer.vbn)=0 v(xbuffer.xreference.src)=0
+.ic v(xbuffer.vbt)={vdd} v(xbuffer.xbias.fast)=0 v(range)={vdd}
+.ic v(xbuffer.xbias.range_n)=0 v(xbuffer.xbias.range_p)={vdd}
 .param ic_pull1={vdd} ic_pull2={vdd} ic_pull3={vdd} ic_pull4={vdd} ic_pull5={vdd} ic_pull6={vdd} ic_pull7={vdd} ic_pull8={vdd} ic_pull9={vdd} ic_pull10={vdd}
 + ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_detect={vdd}
-.ic v(xref.pull1)={ic_pull1} v(xref.pull2)={ic_pull2} v(xref.pull3)={ic_pull3} v(xref.pull4)={ic_pull4} v(xref.pull5)={ic_pull5}
-.ic v(xref.pull6)={ic_pull6} v(xref.pull7)={ic_pull7} v(xref.pull8)={ic_pull8} v(xref.pull9)={ic_pull9} v(xref.pull10)={ic_pull10}
-.ic v(xref.pull11)={ic_pull11} v(xref.pull12)={ic_pull12} v(xref.pull13)={ic_pull13} v(xref.pull14)={ic_pull14} v(xref.pull15)={ic_pull15}
-.ic v(xref.pull16)={ic_pull16} v(xref.pull17)={ic_pull17} v(xref.pull18)={ic_pull18} v(xref.pull19)={ic_pull19}
-.ic v(xref.detect)={ic_detect}
+.ic v(xbuffer.xreference.pull1)={ic_pull1} v(xbuffer.xreference.pull2)={ic_pull2} v(xbuffer.xreference.pull3)={ic_pull3} v(xbuffer.xreference.pull4)={ic_pull4} v(xbuffer.xreference.pull5)={ic_pull5}
+.ic v(xbuffer.xreference.pull6)={ic_pull6} v(xbuffer.xreference.pull7)={ic_pull7} v(xbuffer.xreference.pull8)={ic_pull8} v(xbuffer.xreference.pull9)={ic_pull9} v(xbuffer.xreference.pull10)={ic_pull10}
+.ic v(xbuffer.xreference.pull11)={ic_pull11} v(xbuffer.xreference.pull12)={ic_pull12} v(xbuffer.xreference.pull13)={ic_pull13} v(xbuffer.xreference.pull14)={ic_pull14} v(xbuffer.xreference.pull15)={ic_pull15}
+.ic v(xbuffer.xreference.pull16)={ic_pull16} v(xbuffer.xreference.pull17)={ic_pull17} v(xbuffer.xreference.pull18)={ic_pull18} v(xbuffer.xreference.pull19)={ic_pull19}
+.ic v(xbuffer.xreference.detect)={ic_detect}
 
 * Zero-current state held by force, for the start-up's own nodes
 xref_stuck vdd 0 vbn_stuck beta_multiplier
@@ -39,8 +41,8 @@ alterparam ic_detect = $&detect_stuck_v
 reset
 
 * Run the start and let the core settle
-save @n.xref.xp_copy.nsg13_lv_pmos[ids] @n.xref.xn_start.nsg13_lv_nmos[ids]
-+ @n.xref.xp_pull1.nsg13_lv_pmos[ids] v(xref.detect)
+save @n.xbuffer.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer.xreference.xn_start.nsg13_lv_nmos[ids]
++ @n.xbuffer.xreference.xp_pull1.nsg13_lv_pmos[ids] v(xbuffer.xreference.detect)
 echo "startup_release: held supply from zero current, 50 us"
 tran 10n 50u 0 100n
 
@@ -51,10 +53,10 @@ let i_ref = -1
 let i_start = 1
 let v_detect = 10
 let i_pull = 1
-meas tran i_ref find @n.xref.xp_copy.nsg13_lv_pmos[ids] at=50u
-meas tran i_start find @n.xref.xn_start.nsg13_lv_nmos[ids] at=50u
-meas tran v_detect find v(xref.detect) at=50u
-meas tran i_pull find @n.xref.xp_pull1.nsg13_lv_pmos[ids] at=50u
+meas tran i_ref find @n.xbuffer.xreference.xp_copy.nsg13_lv_pmos[ids] at=50u
+meas tran i_start find @n.xbuffer.xreference.xn_start.nsg13_lv_nmos[ids] at=50u
+meas tran v_detect find v(xbuffer.xreference.detect) at=50u
+meas tran i_pull find @n.xbuffer.xreference.xp_pull1.nsg13_lv_pmos[ids] at=50u
 let iref_ua = 1e6 * i_ref
 let start_idle_na = 1e9 * abs(i_start)
 let detect_run_v = v_detect

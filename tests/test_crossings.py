@@ -47,7 +47,8 @@ def test_the_core_bench_counts_as_drawn_where_the_core_has_a_layout(tmp_path):
     with open(config, "w") as handle:
         handle.write(crossings.configuration_text(crossings.CROSSINGS))
     drawn = results_table.drawn_benches(config)
-    assert {"core", "loop"} <= drawn and "divider" not in drawn and "startup" not in drawn
+    # startup holds the whole buffer for its load, so its core is the extracted one too
+    assert {"core", "loop", "startup"} <= drawn and "divider" not in drawn
 
 
 @pytest.mark.parametrize("first, second", [(38.0, 44.0), (44.0, 38.0)])
