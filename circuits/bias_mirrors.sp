@@ -14,9 +14,25 @@ xn_inv2 range_p range_n VSS VSS sg13_lv_nmos w=0.5u l=0.5u  $ low leakage
 xp_inv2 range_p range_n VDD VDD sg13_lv_pmos w=1u l=0.5u    $ low leakage
 
 * Economy unit
-* Each unit is the self-cascoded pair of the reference narrow device.
-xn_unit0 VBT VBN unit0 VSS sg13_lv_nmos w=16u l=1u    $ unit top
-xn_unit0_bottom unit0 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+* Three parallel strings of three units in series carry one unit current with nine units of area, because the single unit set most of the tail-ratio spread under mismatch.
+xn_economy1_1 VBT VBN economy1_1_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy1_1_bottom economy1_1_mid VBN economy1_1 VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy1_2 economy1_1 VBN economy1_2_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy1_2_bottom economy1_2_mid VBN economy1_2 VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy1_3 economy1_2 VBN economy1_3_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy1_3_bottom economy1_3_mid VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy2_1 VBT VBN economy2_1_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy2_1_bottom economy2_1_mid VBN economy2_1 VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy2_2 economy2_1 VBN economy2_2_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy2_2_bottom economy2_2_mid VBN economy2_2 VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy2_3 economy2_2 VBN economy2_3_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy2_3_bottom economy2_3_mid VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy3_1 VBT VBN economy3_1_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy3_1_bottom economy3_1_mid VBN economy3_1 VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy3_2 economy3_1 VBN economy3_2_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy3_2_bottom economy3_2_mid VBN economy3_2 VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
+xn_economy3_3 economy3_2 VBN economy3_3_mid VSS sg13_lv_nmos w=16u l=1u    $ unit top
+xn_economy3_3_bottom economy3_3_mid VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
 
 * Fast units behind one drain switch
 * Switch the common drain and not the gates, because VBN sits too close to VSS for a grounded gate to cut a unit off.
