@@ -3,9 +3,9 @@
 
 * supply and range pins
 vdd vdd 0 {vdd}
-rrange_economy range_economy 0 10k
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * reference and mirrors in each range, loaded by the fourteen tail gates
 xreference_economy vdd 0 vbn_economy beta_multiplier
@@ -22,6 +22,7 @@ xtail_fast tail_fast vbt_fast vdd vdd sg13_lv_pmos w=8u l=2u
 xload_fast tail_fast vbt_fast vdd vdd sg13_lv_pmos w=8u l=2u m=13
 
 .control
+set num_threads=1
 op
 foreach range economy fast
   let idiode = 1e6 * @n.xbias_{$range}.xp_diode.nsg13_lv_pmos[ids]

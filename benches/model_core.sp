@@ -3,9 +3,9 @@
 
 * supply and range pins
 vdd vdd 0 {vdd}
-rrange_economy range_economy 0 10k
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * economy core with its bias, OUT held at the level
 xreference_economy vdd 0 vbn_economy beta_multiplier
@@ -26,6 +26,7 @@ vout_fast out_fast 0 dc {level} ac 0
 hsense_fast sense_fast 0 vout_fast 1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
@@ -42,12 +43,12 @@ foreach level 0.2 0.6 0.8
   foreach range economy fast
     let isys = 1e6 * i(vout_{$range})
     echo "isys_{$range}_{$level}_ua = $&isys"
-    let gsum = 0
-    foreach device xm1_l1 xm1_l2 xm2_l1 xm2_l2 xm3_l1 xm3_l2 xm3_l3 xm1_r1 xm1_r2 xm2_r1 xm2_r2 xm3_r1 xm3_r2 xm3_r3
-      let gsum = gsum + @n.xamplifier_{$range}.{$device}.nsg13_lv_pmos[gm]
+    foreach device m1 m2 m3
+      let gsub = -1
+      let gsub = 1e6 * (@n.xamplifier_{$range}.x{$device}_l1.nsg13_lv_pmos[gm] + @n.xamplifier_{$range}.x{$device}_r1.nsg13_lv_pmos[gm]) / 2
+      echo "gm_{$device}_{$range}_{$level}_us = $&gsub"
     end
-    let gunit = 1e6 * gsum / 14
-    echo "gm_unit_{$range}_{$level}_us = $&gunit"
+    let itail = -1
     let itail = 1e6 * (@n.xamplifier_{$range}.xtail_l1.nsg13_lv_pmos[ids] + @n.xamplifier_{$range}.xtail_r1.nsg13_lv_pmos[ids]) / 2
     echo "tail_unit_{$range}_{$level}_ua = $&itail"
   end

@@ -3,9 +3,9 @@
 
 * supply and range pins
 vdd vdd 0 {vdd}
-rrange_economy range_economy 0 10k
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * one divider in each range, OUT held, FB free for a test current
 xdivider_economy out_economy fb_economy vdd 0 range_economy feedback_divider
@@ -16,6 +16,7 @@ vout_fast out_fast 0 dc {level} ac 0
 iinj_fast 0 fb_fast dc 0 ac 1
 
 .control
+set num_threads=1
 foreach level 0.2 0.6 0.8
   alterparam level = $level
   reset

@@ -5,14 +5,15 @@
 vdd vdd 0 {vdd}
 vin in 0 pwl(0 0.225 20u 0.225 20.1u 0.375 220u 0.375 220.1u 0.225 420u 0.225)
 vrange rangehigh 0 {vdd}
-rrange_fast rangehigh range_fast 10k
+xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * the buffer
-rsource in in_fast 10k
+xrsource in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xfast vdd 0 in_fast out_fast range_fast balnest
 cl_fast out_fast 0 {cload}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

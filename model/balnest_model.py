@@ -4,11 +4,56 @@ import math
 from dataclasses import dataclass
 
 BOLTZMANN = 1.380649e-23
+INPUTS = ("inp", "inn")
 
-# Mirror ratios of circuits/ncm_amplifier.sp, in the notation of the NCM paper
-# ("Nested-Current-Mirror Rail-to-Rail-Output Single-Stage Amplifier With
-# Enhancements of DC Gain, GBW and Slew Rate", Section III, Fig. 6)
-RATIOS = (2, 1, 1, 2, 4)
+
+@dataclass(frozen=True)
+class NestedMirrors:
+    """Unit counts of one half of an NCM core, the half whose output the PMOS mirror turns round.
+
+    The sub-devices M1 to MN of the half's tail carry inputs units each and take the
+    input named in gates. Nested mirror k has mirrors[k] = (diode, copy) units, its
+    diode fed by Mk and its copy sinking from the drain of Mk+1. The last diode has
+    last units and output copies, and the PMOS mirror passes source_ratio times the
+    left output into OUT. The other half is the complement.
+    """
+    tail: int
+    inputs: tuple
+    gates: tuple
+    mirrors: tuple
+    last: int
+    output: int
+    source_ratio: float = 1.0
+
+    def __post_init__(self):
+        steps = len(self.inputs)
+        if steps < 1 or len(self.gates) != steps or len(self.mirrors) != steps - 1:
+            raise ValueError(f"{steps} sub-devices need as many gates and one mirror fewer "
+                             f"(gates {self.gates}, mirrors {self.mirrors})")
+        if any(gate not in INPUTS for gate in self.gates):
+            raise ValueError(f"gates {self.gates} must each be one of {INPUTS}")
+        counts = [self.tail, *self.inputs, self.last, self.output, self.source_ratio]
+        counts += [units for mirror in self.mirrors for units in mirror]
+        if any(not count > 0 for count in counts):
+            raise ValueError(f"every unit count must be positive ({self})")
+        if len(set(self.gates)) != 2:
+            raise ValueError(f"gates {self.gates} leave one input unconnected")
+
+
+def from_paper_ratios(k1, k2, k3, k4, k5):
+    """The three-step core in the K1 to K5 of the NCM paper (Section III, Fig. 5).
+
+    M1 has K1 units, M2 K2 + K3 and M3 K4 + 1. The mirrors are K1:K2, K3:K4 and 1:K5.
+    """
+    return NestedMirrors(tail=k1 + k2 + k3 + k4 + 1, inputs=(k1, k2 + k3, k4 + 1),
+                         gates=("inn", "inp", "inn"), mirrors=((k1, k2), (k3, k4)), last=1, output=k5)
+
+
+# Cores of circuits/ncm_amplifier.sp and the ratio sets of the four-step variant
+THREE_STEP = from_paper_ratios(2, 1, 1, 2, 4)
+FOUR_STEP_GATES = ("inp", "inn", "inp", "inn")
+FOUR_STEP_A = NestedMirrors(13, (2, 4, 4, 3), FOUR_STEP_GATES, ((2, 2), (2, 2), (2, 2)), 1, 12)
+FOUR_STEP_B = NestedMirrors(13, (1, 3, 5, 4), FOUR_STEP_GATES, ((1, 1), (2, 2), (3, 3)), 1, 12)
 
 
 @dataclass
@@ -17,7 +62,7 @@ class Amplifier:
     unit_current: float      # A, one tail unit, from the bias
     unit_gm: float           # S, mean of the input units
     gm: float                # S, the core's own, against equation (13) from unit_gm
-    output_resistance: float  # ohm, M9 against M10 at mid-output
+    output_resistance: float  # ohm, the output stage at mid-output
     source_current: float    # A, largest current into OUT
     sink_current: float      # A, largest current out of OUT
     zero_current: float      # A, output current at zero input, extrapolated to OUT = 0 V
@@ -44,28 +89,89 @@ class Buffer:
 
 # Small signal
 
-def ncm_transconductance(unit_gm, ratios=RATIOS):
-    """Equation (13), with g_mp written as the sum of K plus one units of an equal-power pair.
+def mirror_chain(topology, currents, starve=False):
+    """Currents into the diodes along the nested mirrors, and the last mirror's output.
 
-    Each input unit turns g_mu·v into mirror currents, so Gm = K5·(2·K4·(K3 + K2)/K3 + 1)·g_mu.
+    j1 = i1, jk = ik − (copy/diode)·j(k−1), and the output is (Kout/L)·jN. With starve,
+    a diode that would need a negative current carries none, as in large-signal steering.
     """
-    k1, k2, k3, k4, k5 = ratios
-    return k5 * (2 * k4 * (k3 + k2) / k3 + 1) * unit_gm
+    diodes = []
+    copy = 0.0
+    for index, current in enumerate(currents):
+        diode = current - copy
+        if starve:
+            diode = max(diode, 0.0)
+        diodes.append(diode)
+        if index < len(topology.mirrors):
+            diode_units, copy_units = topology.mirrors[index]
+            copy = diode * copy_units / diode_units
+    return diodes, topology.output / topology.last * diodes[-1]
 
 
-def slew_current(unit_current, ratios=RATIOS):
-    """Largest output current once one half's tail is fully switched.
+def unit_signal(topology, shared_tail=False):
+    """Small-signal current of one input unit on INP and on INN, per unit gm, for INP − INN = 1 V.
 
-    The tail's K1 + K2 + K3 + K4 + 1 units flow through M1 and M3 alone, M3 takes
-    K4 + 1 of their K1 + K4 + 1 units, and M9 copies it K5 times.
+    Each half has its own tail, which holds the sum of the half's currents, so its
+    common source follows the inputs, v_s = Σ n_k·v_k / Σ n_k, and a unit carries
+    g·(v_s − v_gate). With shared_tail the common source is an AC ground instead.
     """
-    k1, k2, k3, k4, k5 = ratios
-    tail_units = k1 + k2 + k3 + k4 + 1
-    return k5 * (k4 + 1) / (k1 + k4 + 1) * tail_units * unit_current
+    levels = {"inp": 0.5, "inn": -0.5}
+    source = 0.0
+    if not shared_tail:
+        source = sum(units * levels[gate] for units, gate in zip(topology.inputs, topology.gates)) / sum(topology.inputs)
+    return {gate: source - level for gate, level in levels.items()}
+
+
+def ncm_transconductance(unit_gm, topology=THREE_STEP, shared_tail=False):
+    """Equation (13) of the NCM paper, generalised to N nested mirrors (Section III, Section IV-B).
+
+    The small-signal currents of M1 to MN are followed through the nested mirrors,
+    and both halves add at OUT: Gm = (1 + P)·(Kout/L)·jN/v_id, with P the PMOS mirror's
+    ratio. With shared_tail each unit sees half the input, as (13) assumes, and the
+    three-step gives (13) with g_mp as the sum of its K1 + ... + K5 + 1 units,
+    K5·(2·K4·(K3 + K2)/K3 + 1)·g_mu. The project's cores have one tail per half.
+    """
+    signal = unit_signal(topology, shared_tail)
+    currents = [units * signal[gate] for units, gate in zip(topology.inputs, topology.gates)]
+    _, output = mirror_chain(topology, currents)
+    return (1 + topology.source_ratio) * output * unit_gm
+
+
+def steered_output(topology, side):
+    """Output of one half, in unit currents, with its tail fully steered into the sub-devices on side.
+
+    The tail's units split over the conducting sub-devices by their units, and the
+    mirrors fed by the others starve.
+    """
+    conducting = sum(units for units, gate in zip(topology.inputs, topology.gates) if gate == side)
+    currents = [topology.tail * units / conducting if gate == side else 0.0
+                for units, gate in zip(topology.inputs, topology.gates)]
+    _, output = mirror_chain(topology, currents, starve=True)
+    return output
+
+
+def steered_currents(unit_current, topology=THREE_STEP):
+    """Current into OUT and out of OUT with one input fully steered.
+
+    This is equation (15) of the NCM paper worked again for one tail per half and N
+    mirrors, since the conducting units share their half's tail. INP far above INN
+    turns on the INN devices of both halves, which in the right half sit where the
+    left has its INP devices. The left output reaches OUT through the PMOS mirror,
+    and the right output sinks from OUT.
+    """
+    ratio = topology.source_ratio
+    into = ratio * steered_output(topology, "inn") - steered_output(topology, "inp")
+    out_of = steered_output(topology, "inn") - ratio * steered_output(topology, "inp")
+    return into * unit_current, out_of * unit_current
+
+
+def slew_current(unit_current, topology=THREE_STEP):
+    """The smaller of the two steered output currents, so the slower way of a step."""
+    return min(steered_currents(unit_current, topology))
 
 
 def load_resistance(buffer):
-    """The output resistance of equation (14) in parallel with the divider."""
+    """The core's output resistance, equation (14) of the NCM paper, in parallel with the divider."""
     r_out = buffer.amplifier.output_resistance
     r_div = buffer.divider.resistance
     return r_out * r_div / (r_out + r_div)

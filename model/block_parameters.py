@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -27,6 +28,34 @@ osdi {osdi}/mosvar.osdi
 """
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class CoreNames:
+    """Instance names of one NCM core's units, each a prefix followed by the unit's number.
+
+    {side} stands for l or r, the left and right halves.
+    """
+    cell: str
+    tail: str
+    inputs: tuple
+    mirrors: tuple
+    last: str
+    output: str
+    source_diode: str
+    source_output: str
+
+
+THREE_STEP_NAMES = CoreNames(
+    cell="ncm_amplifier", tail="xtail_{side}", inputs=("xm1_{side}", "xm2_{side}", "xm3_{side}"),
+    mirrors=(("xm4_{side}", "xm5_{side}"), ("xm6_{side}", "xm7_{side}")),
+    last="xm8_{side}", output="xm9_{side}", source_diode="xm10_d", source_output="xm10_o")
+FOUR_STEP_NAMES = CoreNames(
+    cell="ncm4_amplifier", tail="xtail_{side}",
+    inputs=("xm1_{side}", "xm2_{side}", "xm3_{side}", "xm4_{side}"),
+    mirrors=(("xfirst_diode_{side}", "xfirst_copy_{side}"), ("xsecond_diode_{side}", "xsecond_copy_{side}"),
+             ("xthird_diode_{side}", "xthird_copy_{side}")),
+    last="xlast_diode_{side}", output="xout_{side}", source_diode="xpdiode", source_output="xpout")
 
 
 # Running a block deck
@@ -92,6 +121,76 @@ def need(figures, name, source):
     return figures[name]
 
 
+# Core topology
+
+def subcircuit_lines(path, cell):
+    """The instance lines of one subcircuit of a netlist, continuation lines joined."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such netlist")
+    lines = []
+    inside = False
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                inside = True
+            elif keyword == ".ends" and inside:
+                return lines
+            elif inside and keyword == "+" and lines:
+                lines[-1] += " " + " ".join(words[1:])
+            elif inside:
+                lines.append(line.strip())
+    raise MeasureError(f"{path}: no subcircuit {cell}" if not inside else f"{path}: subcircuit {cell} has no .ends")
+
+
+def units_of(lines, prefix):
+    """The instances named prefix and a number, as lists of words."""
+    pattern = re.compile(re.escape(prefix) + r"\d+$", re.IGNORECASE)
+    return [line.split() for line in lines if pattern.match(line.split()[0])]
+
+
+def core_topology(path, names):
+    """The core's unit counts, read from the netlist that is simulated, with both halves alike.
+
+    Each sub-device's input is the gate net of its first unit in the left half.
+    """
+    lines = subcircuit_lines(path, names.cell)
+
+    def count(prefix, side):
+        found = len(units_of(lines, prefix.format(side=side)))
+        if found == 0:
+            raise MeasureError(f"{path}: {names.cell} has no unit {prefix.format(side=side)}1")
+        return found
+
+    def half(side):
+        return (count(names.tail, side), tuple(count(prefix, side) for prefix in names.inputs),
+                tuple((count(diode, side), count(copy, side)) for diode, copy in names.mirrors),
+                count(names.last, side), count(names.output, side))
+
+    left, right = half("l"), half("r")
+    if left != right:
+        raise MeasureError(f"{path}: the halves of {names.cell} differ (left {left}, right {right})")
+
+    gates = []
+    for prefix in names.inputs:
+        unit = units_of(lines, prefix.format(side="l"))[0]
+        gate = unit[2].lower() if len(unit) > 2 else ""
+        if gate not in balnest_model.INPUTS:
+            raise MeasureError(f"{path}: {unit[0]} has its gate on '{gate}', not on INP or INN")
+        gates.append(gate)
+
+    tail, inputs, mirrors, last, output = left
+    ratio = count(names.source_output, "") / count(names.source_diode, "")
+    try:
+        return balnest_model.NestedMirrors(tail, inputs, tuple(gates), mirrors, last, output, ratio)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 # Curves
 
 def current_limits(path, column):
@@ -135,17 +234,29 @@ def noise_parts(path, column="inoise_spectrum", span=NOISE_FIT_HZ):
 
 # Blocks
 
-def amplifier_of(core, bias, folder, name, level=MID):
+def unit_transconductance(core, topology, name, level, source):
+    """Mean gm of the input units, from each sub-device's own, weighted by its units."""
+    values = [need(core, f"gm_m{index}_{name}_{level}_us", source) for index in range(1, len(topology.inputs) + 1)]
+    for index, value in enumerate(values, start=1):
+        if not value > 0:
+            raise MeasureError(f"{source}: gm of M{index} is {value:.3g} uS at OUT = {level} V, not positive")
+    return 1e-6 * sum(units * value for units, value in zip(topology.inputs, values)) / sum(topology.inputs)
+
+
+def amplifier_of(core, bias, folder, name, topology, level=MID):
     """One range's core parameters at an output level, from the core and bias logs and curves.
 
     The current limits and the noise come from mid-output at every level.
     """
     source = f"model_core {name}"
-    unit_gm = 1e-6 * need(core, f"gm_unit_{name}_{level}_us", source)
+    unit_gm = unit_transconductance(core, topology, name, level, source)
     gm = 1e-6 * need(core, f"gm_core_{name}_{level}_us", source)
     r_out = 1e6 * need(core, f"rout_{name}_{level}_mohm", source)
     zero = 1e-6 * need(core, f"isys_{name}_{level}_ua", source) + float(level) / r_out
-    for label, value in (("unit gm", unit_gm), ("core Gm", gm), ("output resistance", r_out)):
+    input_capacitance = 1e-15 * need(core, f"cinn_{name}_{level}_ff", source)
+    unit_current = 1e-6 * need(bias, f"unit_{name}_ua", f"model_bias {name}")
+    for label, value in (("unit gm", unit_gm), ("core Gm", gm), ("output resistance", r_out),
+                         ("input capacitance", input_capacitance), ("unit current", unit_current)):
         if value <= 0:
             raise MeasureError(f"{source}: {label} is {value:.3g}, not positive")
     # count the limits from the current at zero input, as the model adds that apart
@@ -153,7 +264,6 @@ def amplifier_of(core, bias, folder, name, level=MID):
     at_zero = 1e-6 * need(core, f"isys_{name}_{MID}_ua", source)
     source_current, sink_current = largest - at_zero, smallest + at_zero
     white, flicker = noise_parts(os.path.join(folder, f"core_noise_{name}.txt"))
-    unit_current = 1e-6 * abs(need(bias, f"unit_{name}_ua", f"model_bias {name}"))
     return balnest_model.Amplifier(
         unit_current=unit_current,
         unit_gm=unit_gm,
@@ -162,7 +272,7 @@ def amplifier_of(core, bias, folder, name, level=MID):
         source_current=source_current,
         sink_current=sink_current,
         zero_current=zero,
-        input_capacitance=1e-15 * need(core, f"cinn_{name}_{level}_ff", source),
+        input_capacitance=input_capacitance,
         noise_white=white,
         noise_flicker=flicker,
     )

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -19,6 +20,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
 STAND_IN = os.path.join(ROOT, "tests", "cases", "model_stand_in.sp")
+STAND_IN_FOUR_STEP = os.path.join(ROOT, "tests", "cases", "model_stand_in_four_step.sp")
 
 
 def amplifier(**changes):
@@ -49,15 +51,63 @@ def settle(buffer_under_test, load, wave, stop, window, step=5e-9):
 # Equations
 
 def test_equation_13_gives_the_papers_gain_over_a_pair():
-    print("model: equation (13) with the paper's Table II ratios")
-    paper = (2, 3, 1, 3, 5)
-    pair_units = sum(paper) + 1
-    assert bm.ncm_transconductance(1.0, paper) / pair_units == pytest.approx(125 / 15, rel=1e-6)
-    assert bm.ncm_transconductance(1e-6) == pytest.approx(36e-6, rel=1e-9)
+    print("model: equation (13) with the paper's Table II ratios, common source held")
+    paper = bm.from_paper_ratios(2, 3, 1, 3, 5)
+    pair_units = 2 + 3 + 1 + 3 + 5 + 1
+    assert bm.ncm_transconductance(1.0, paper, shared_tail=True) / pair_units == pytest.approx(125 / 15, rel=1e-9)
+    assert bm.ncm_transconductance(1e-6, shared_tail=True) == pytest.approx(36e-6, rel=1e-9)
+
+
+def test_own_tails_follow_the_currents():
+    print("model: Gm with one tail per half, three-step 240/7, both four-step sets 2016/13")
+    assert bm.ncm_transconductance(1e-6) == pytest.approx(240 / 7 * 1e-6, rel=1e-9)
+    assert bm.ncm_transconductance(1.0, bm.FOUR_STEP_B) == pytest.approx(2016 / 13, rel=1e-9)
+    assert bm.ncm_transconductance(1.0, bm.FOUR_STEP_A) == pytest.approx(2016 / 13, rel=1e-9)
+    assert bm.ncm_transconductance(1.0, bm.FOUR_STEP_B, shared_tail=True) == pytest.approx(156, rel=1e-9)
+    assert bm.ncm_transconductance(20e-6, bm.FOUR_STEP_B) == pytest.approx(3.1015e-3, rel=1e-4)
+
+
+def test_set_b_diode_currents_by_hand():
+    print("model: small-signal diode currents of set B, per unit gm and 13 V of input")
+    signal = bm.unit_signal(bm.FOUR_STEP_B)
+    assert signal["inp"] == pytest.approx(-7 / 13) and signal["inn"] == pytest.approx(6 / 13)
+    currents = [units * signal[gate] for units, gate in zip(bm.FOUR_STEP_B.inputs, bm.FOUR_STEP_B.gates)]
+    diodes, output = bm.mirror_chain(bm.FOUR_STEP_B, currents)
+    assert [13 * value for value in diodes] == pytest.approx([-7, 25, -60, 84])
+    assert 13 * output == pytest.approx(1008)
+
+
+def test_swapped_input_or_lost_half_shows():
+    print("model: a swapped input gives a negative Gm, a missing PMOS mirror half the Gm")
+    swapped = replace(bm.FOUR_STEP_B, gates=("inn", "inp", "inn", "inp"))
+    assert bm.ncm_transconductance(1.0, swapped) == pytest.approx(-2016 / 13, rel=1e-9)
+    half = replace(bm.FOUR_STEP_B, source_ratio=1e-9)
+    assert bm.ncm_transconductance(1.0, half) == pytest.approx(1008 / 13, rel=1e-6)
 
 
 def test_switched_tail_current():
+    print("model: steered output, three-step 16.8, set B 624/7 and set A 468/7 unit currents")
     assert bm.slew_current(1e-6) == pytest.approx(16.8e-6, rel=1e-9)
+    assert bm.slew_current(1.0, bm.FOUR_STEP_B) == pytest.approx(624 / 7, rel=1e-9)
+    assert bm.slew_current(1.0, bm.FOUR_STEP_A) == pytest.approx(468 / 7, rel=1e-9)
+    assert bm.steered_output(bm.FOUR_STEP_B, "inp") == 0.0
+    assert bm.steered_currents(1.0, bm.FOUR_STEP_B) == pytest.approx((624 / 7, 624 / 7))
+
+
+def test_slew_takes_the_smaller_way():
+    print("model: a PMOS mirror of 2 and of 0.5 doubles one way, and the slew takes the other")
+    for ratio, into, out_of in ((2.0, 2 * 624 / 7, 624 / 7), (0.5, 312 / 7, 624 / 7)):
+        topology = replace(bm.FOUR_STEP_B, source_ratio=ratio)
+        assert bm.steered_currents(1.0, topology) == pytest.approx((into, out_of))
+        assert bm.slew_current(1.0, topology) == pytest.approx(min(into, out_of))
+
+
+def test_topology_refuses_a_garbled_core():
+    cases = (dict(gates=("inp", "inn", "inp")), dict(mirrors=((1, 1), (2, 2))), dict(inputs=(1, 3, 0, 4)),
+             dict(gates=("inp", "inn", "inp", "in")), dict(gates=("inn",) * 4), dict(last=0))
+    for change in cases:
+        with pytest.raises(ValueError):
+            replace(bm.FOUR_STEP_B, **change)
 
 
 def test_gain_and_poles():
@@ -120,6 +170,83 @@ def test_figures_read_and_garbled(tmp_path):
         bp.read_figures("gm = 1.2.3\n", "case")
     with pytest.raises(MeasureError, match="no figure rout"):
         bp.need(figures, "rout", "case")
+
+
+def write_core(path, counts=(1, 3, 5, 4), right=None, gate="INP"):
+    """A four-step core netlist of set B's shape, each unit on its own line."""
+    right = right or counts
+    lines = [".subckt ncm4_amplifier VDD VSS INP INN OUT VBT"]
+    for side, sizes in (("l", counts), ("r", right)):
+        lines += [f"xtail_{side}{unit} tail_{side} VBT VDD VDD sg13_lv_pmos w=3.6u l=2u" for unit in range(1, 14)]
+        for index, units in enumerate(sizes, start=1):
+            net = gate if index == 1 else ("INP" if index % 2 else "INN")
+            lines += [f"xm{index}_{side}{unit} d{index} {net} tail_{side} VDD sg13_lv_pmos w=4u l=0.6u $ unit"
+                      for unit in range(1, units + 1)]
+        for step, (diode, copy) in zip(("first", "second", "third"), ((1, 1), (2, 2), (3, 3))):
+            lines += [f"x{step}_diode_{side}{unit} a a VSS VSS sg13_lv_nmos w=4u l=4u" for unit in range(1, diode + 1)]
+            lines += [f"x{step}_copy_{side}{unit} b a VSS VSS sg13_lv_nmos" for unit in range(1, copy + 1)]
+        lines.append(f"xlast_diode_{side}1 c c VSS VSS sg13_lv_nmos")
+        lines += [f"xout_{side}{unit} OUT c VSS VSS sg13_lv_nmos\n+ w=6u l=2u" for unit in range(1, 13)]
+    lines += [f"xpdiode{unit} p p VDD VDD sg13_lv_pmos" for unit in range(1, 13)]
+    lines += [f"xpout{unit} OUT p VDD VDD sg13_lv_pmos" for unit in range(1, 13)]
+    lines += [".ends ncm4_amplifier", ".subckt other A", "xm1_l5 a INN b c sg13_lv_pmos", ".ends other"]
+    with open(path, "w") as handle:
+        handle.write("* core\n" + "\n".join(lines) + "\n")
+
+
+def test_topology_from_the_netlists(tmp_path):
+    print("model: unit counts of the three-step netlist and a set-B netlist")
+    assert bp.core_topology(os.path.join(ROOT, "circuits", "ncm_amplifier.sp"), bp.THREE_STEP_NAMES) == bm.THREE_STEP
+    path = str(tmp_path / "core.sp")
+    write_core(path)
+    assert bp.core_topology(path, bp.FOUR_STEP_NAMES) == bm.FOUR_STEP_B
+    write_core(path, counts=(2, 4, 4, 3))
+    assert bp.core_topology(path, bp.FOUR_STEP_NAMES).inputs == (2, 4, 4, 3)
+
+
+def test_four_step_netlist_reads_with_alike_halves():
+    found = bp.core_topology(os.path.join(ROOT, "circuits", "ncm4_amplifier.sp"), bp.FOUR_STEP_NAMES)
+    print(f"model: circuits/ncm4_amplifier.sp holds {found}")
+    assert len(found.inputs) == 4 and found.gates == bm.FOUR_STEP_GATES
+
+
+def test_topology_refuses_a_broken_netlist(tmp_path):
+    path = str(tmp_path / "core.sp")
+    write_core(path, right=(1, 3, 5, 3))
+    with pytest.raises(MeasureError, match="halves .* differ"):
+        bp.core_topology(path, bp.FOUR_STEP_NAMES)
+    write_core(path, gate="FB")
+    with pytest.raises(MeasureError, match="not on INP or INN"):
+        bp.core_topology(path, bp.FOUR_STEP_NAMES)
+    write_core(path, gate="INN")
+    assert bp.core_topology(path, bp.FOUR_STEP_NAMES).gates == ("inn", "inn", "inp", "inn")
+    with open(os.path.join(ROOT, "circuits", "ncm_amplifier.sp")) as handle:
+        kept = [line for line in handle if not line.startswith("xm9_l")]
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+    with pytest.raises(MeasureError, match="no unit xm9_l1"):
+        bp.core_topology(path, bp.THREE_STEP_NAMES)
+    with pytest.raises(MeasureError, match="no subcircuit ncm4_amplifier"):
+        bp.core_topology(os.path.join(ROOT, "circuits", "ncm_amplifier.sp"), bp.FOUR_STEP_NAMES)
+    with pytest.raises(MeasureError, match="no such netlist"):
+        bp.core_topology(str(tmp_path / "none.sp"), bp.FOUR_STEP_NAMES)
+    with open(path, "w") as handle:
+        handle.write(".subckt ncm4_amplifier VDD VSS INP INN OUT VBT\nxtail_l1 a b c d sg13_lv_pmos\n")
+    with pytest.raises(MeasureError, match="no .ends"):
+        bp.core_topology(path, bp.FOUR_STEP_NAMES)
+
+
+def test_unit_gm_weights_each_sub_device():
+    print("model: unit gm of set B from sub-device gm of 10, 20, 30 and 40 uS")
+    core = {f"gm_m{index}_fast_0.6_us": 10.0 * index for index in range(1, 5)}
+    expected = (1 * 10 + 3 * 20 + 5 * 30 + 4 * 40) / 13 * 1e-6
+    assert bp.unit_transconductance(core, bm.FOUR_STEP_B, "fast", "0.6", "case") == pytest.approx(expected, rel=1e-9)
+    core["gm_m2_fast_0.6_us"] = -1.0
+    with pytest.raises(MeasureError, match="gm of M2 is -1"):
+        bp.unit_transconductance(core, bm.FOUR_STEP_B, "fast", "0.6", "case")
+    del core["gm_m4_fast_0.6_us"]
+    with pytest.raises(MeasureError, match="no figure gm_m4_fast_0.6_us"):
+        bp.unit_transconductance(core, bm.FOUR_STEP_B, "fast", "0.6", "case")
 
 
 def write_transfer(path, source, sink, rising=False):
@@ -191,8 +318,33 @@ def test_failed_simulation_fails(tmp_path):
 def test_bench_fails_outside_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert mb.main() == 1
+    assert mb.main([]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_variant_argument(capsys):
+    print("model: --variant picks the decks, an unknown one fails")
+    assert mb.variant_of([]) is mb.VARIANTS["balnest"]
+    heavy = mb.variant_of(["--variant", "heavy"])
+    assert heavy.top == "balnest_heavy" and heavy.settle_load == 10e-9
+    assert heavy.names.cell == "ncm4_amplifier"
+    for deck in heavy.decks.values():
+        assert os.path.isfile(os.path.join(ROOT, deck))
+    assert mb.main(["--variant", "giant"]) == 1
+    assert "unknown variant 'giant'" in capsys.readouterr().err
+
+
+def test_settle_error_takes_each_worst():
+    print("model: settling error from the worse step of each, in both orders")
+    for model, transistor in (({"up": 10e-6, "down": 12e-6}, {"up": 11e-6, "down": 10e-6}),
+                              ({"up": 12e-6, "down": 10e-6}, {"up": 10e-6, "down": 11e-6})):
+        figures = mb.figures_of({}, {}, model, transistor, bm.THREE_STEP)
+        assert figures["settle_error_pct"] == pytest.approx(100 / 11, rel=1e-9)
+        assert figures["settle_model_us"] == pytest.approx(12, rel=1e-9)
+    figures = mb.figures_of({}, {}, {"up": 9e-6, "down": 8e-6}, {"up": 10e-6, "down": 10e-6}, bm.FOUR_STEP_B)
+    assert figures["settle_error_pct"] == pytest.approx(10, rel=1e-9)
+    assert figures["gm_equation_per_unit"] == pytest.approx(2016 / 13, rel=1e-9)
+    assert figures["slew_switched_per_unit"] == pytest.approx(624 / 7, rel=1e-9)
 
 
 def test_step_input_edges():
@@ -201,31 +353,45 @@ def test_step_input_edges():
     assert mb.step_input(100e-6) == 0.375
     assert mb.step_input(220.05e-6) == pytest.approx(0.3)
     assert mb.step_input(300e-6) == 0.225
+    heavy = mb.VARIANTS["heavy"].steps
+    assert mb.step_input(300e-6, heavy) == 0.375
+    assert mb.step_input(320.05e-6, heavy) == pytest.approx(0.3)
+    assert mb.step_input(600e-6, heavy) == 0.225
 
 
 # Block decks on stand-in cells of known values
 
-@pytest.fixture(scope="module")
-def stand_in_runs(tmp_path_factory):
+def run_stand_in(folder, decks, cells):
     if not os.path.isdir(OSDI):
         pytest.fail(f"{OSDI}: the kit's compiled models are needed to run the block decks")
-    folder = tmp_path_factory.mktemp("stand_in")
     header = folder / "header.spice"
-    header.write_text(f"* tt\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    header.write_text(f"* tt\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n"
+                      ".temp 27\n.param vdd=1.2\n")
     results = {}
     for name in ("bias", "core", "divider"):
-        print(f"model: running the {name} deck on the stand-in cells")
-        deck = bp.write_deck(os.path.join(ROOT, mb.DECKS[name]), str(folder / name), [str(header), STAND_IN])
+        print(f"model: running {decks[name]} on the stand-in cells")
+        deck = bp.write_deck(os.path.join(ROOT, decks[name]), str(folder / name), [str(header), *cells])
         text = bp.run_ngspice(deck, OSDI)
         results[name] = (bp.read_figures(text, name), str(folder / name))
     return results
+
+
+@pytest.fixture(scope="module")
+def stand_in_runs(tmp_path_factory):
+    return run_stand_in(tmp_path_factory.mktemp("stand_in"), mb.VARIANTS["balnest"].decks, [STAND_IN])
+
+
+@pytest.fixture(scope="module")
+def four_step_runs(tmp_path_factory):
+    return run_stand_in(tmp_path_factory.mktemp("stand_in_four_step"), mb.VARIANTS["heavy"].decks,
+                        [STAND_IN, STAND_IN_FOUR_STEP])
 
 
 def test_core_deck_reads_the_known_transconductor(stand_in_runs):
     core, folder = stand_in_runs["core"]
     bias, _ = stand_in_runs["bias"]
     for name in bp.RANGES:
-        found = bp.amplifier_of(core, bias, folder, name)
+        found = bp.amplifier_of(core, bias, folder, name, bm.THREE_STEP)
         assert found.gm == pytest.approx(1e-3, rel=0.01)
         assert found.output_resistance == pytest.approx(2e6, rel=0.01)
         assert found.zero_current == pytest.approx(0.0, abs=1e-9)
@@ -234,10 +400,25 @@ def test_core_deck_reads_the_known_transconductor(stand_in_runs):
         assert found.sink_current == pytest.approx(20e-6, rel=0.01)
         assert found.noise_white == pytest.approx(4 * bm.BOLTZMANN * 300.15 * 10e3, rel=0.02)
         assert found.unit_gm > 0
-    economy = bp.amplifier_of(core, bias, folder, "economy")
-    fast = bp.amplifier_of(core, bias, folder, "fast")
+    economy = bp.amplifier_of(core, bias, folder, "economy", bm.THREE_STEP)
+    fast = bp.amplifier_of(core, bias, folder, "fast", bm.THREE_STEP)
     assert economy.unit_current == pytest.approx(1e-6, rel=0.05)
     assert fast.unit_current == pytest.approx(10e-6, rel=0.05)
+
+
+def test_four_step_decks_read_the_known_transconductor(four_step_runs):
+    core, folder = four_step_runs["core"]
+    bias, _ = four_step_runs["bias"]
+    for name in bp.RANGES:
+        found = bp.amplifier_of(core, bias, folder, name, bm.FOUR_STEP_B)
+        assert found.gm == pytest.approx(3e-3, rel=0.01)
+        assert found.output_resistance == pytest.approx(1e6, rel=0.01)
+        assert found.input_capacitance == pytest.approx(100e-15, rel=0.01)
+        assert found.source_current == pytest.approx(90e-6, rel=0.01)
+        assert found.sink_current == pytest.approx(60e-6, rel=0.01)
+        assert found.noise_white == pytest.approx(4 * bm.BOLTZMANN * 300.15 * 10e3, rel=0.02)
+    assert bp.amplifier_of(core, bias, folder, "economy", bm.FOUR_STEP_B).unit_current == pytest.approx(1e-6, rel=0.05)
+    assert bp.amplifier_of(core, bias, folder, "fast", bm.FOUR_STEP_B).unit_current == pytest.approx(10e-6, rel=0.05)
 
 
 def test_divider_deck_reads_the_known_divider(stand_in_runs):
