@@ -203,3 +203,52 @@ def test_the_supply_current_is_read_by_supply_and_temperature(tmp_path):
 def test_a_missing_supply_point_fails_with_its_name(tmp_path):
     with pytest.raises(DatasheetError, match="fast 1.2 V 85 C"):
         datasheet.supply_data(supply_values(tmp_path, skip=(1.2, 85)))
+
+
+def supply_corner_runs(tmp_path, logs):
+    top = os.path.join(tmp_path, "supply_corners", "spec", "supply")
+    for corner, log in logs.items():
+        run_folder(top, corner, f"{PROCESSES[corner]}, 1.2 V, 27 C", {}, {"run.log": log})
+    return str(tmp_path)
+
+
+CORNER_LOGS = {
+    "tt": "idd_economy_ua = 6.4\nidd_fast_ua = 55.1\n",
+    "slow": "idd_economy_ua = 3.63\nidd_fast_ua = 31.6\n",
+    "fast": "idd_economy_ua = 14.1\nidd_fast_ua = 110.0\n",
+}
+
+
+def test_the_supply_current_at_each_corner_is_read_from_its_log(tmp_path):
+    current = datasheet.supply_corner_data(supply_corner_runs(tmp_path, CORNER_LOGS))
+    assert current[("economy", "slow")] == pytest.approx(3.63)
+    assert current[("fast", "fast")] == pytest.approx(110.0)
+    assert current[("fast", "tt")] == pytest.approx(55.1)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("idd_economy_ua = 3.63\n", "0 lines of idd_fast_ua"),
+    ("idd_economy_ua = 3.63\nidd_fast_ua = lots\n", "reads 'lots'"),
+])
+def test_a_garbled_supply_log_fails_with_its_name(tmp_path, log, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.supply_corner_data(supply_corner_runs(tmp_path, CORNER_LOGS | {"slow": log}))
+
+
+def test_a_missing_supply_corner_fails_with_its_name(tmp_path):
+    logs = {corner: log for corner, log in CORNER_LOGS.items() if corner != "fast"}
+    with pytest.raises(DatasheetError, match="no run at fast"):
+        datasheet.supply_corner_data(supply_corner_runs(tmp_path, logs))
+
+
+def test_the_supply_table_puts_each_figure_under_its_corner(tmp_path):
+    at_corners = datasheet.supply_corner_data(supply_corner_runs(tmp_path, CORNER_LOGS))
+    over_temperature = datasheet.supply_data(supply_values(tmp_path))
+    text = datasheet.supply_table(at_corners, over_temperature, "abc1234")
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in text.splitlines() if line.startswith("| economy") or line.startswith("| fast")}
+    assert rows["economy"][:3] == ["6.4 µA", "3.63 µA", "14.1 µA"]
+    assert rows["fast"][:3] == ["55.1 µA", "31.6 µA", "110 µA"]
+    # tt at 1.2 V: 50 + 1.2 + temperature / 10
+    assert rows["fast"][3:] == ["49.2 µA", "53.9 µA", "59.7 µA"]
+    assert "at commit abc1234" in text
