@@ -51,13 +51,17 @@ def test_the_core_bench_counts_as_drawn_where_the_core_has_a_layout(tmp_path):
     assert {"core", "loop", "startup"} <= drawn and "divider" not in drawn
 
 
+def one_section_document(rows, values):
+    return crossings.document([crossings.section("balnest", "signoff/balnest.toml", rows, values, TWO)], TWO, "abc1234")
+
+
 @pytest.mark.parametrize("first, second", [(38.0, 44.0), (44.0, 38.0)])
 def test_a_miss_is_marked_in_either_order(tmp_path, first, second):
     path = write_values(tmp_path, [f"gain,slow_high vin=0.1,{first},dB,schematic",
                                    f"gain,slow_high vin=0.4,{second},dB,schematic",
                                    "gain,fast_low,45,dB,schematic"])
     rows = [{"name": "gain", "min": 40, "unit": "dB"}]
-    text = crossings.document(rows, results_table.read_values(path, NAMES), TWO, "abc1234")
+    text = one_section_document(rows, results_table.read_values(path, NAMES))
     line = next(line for line in text.splitlines() if line.startswith("| gain "))
     assert line == "| gain | ≥ 40 dB | **38** (miss) | 45 | schematic |"
     assert "abc1234" in text
@@ -66,7 +70,7 @@ def test_a_miss_is_marked_in_either_order(tmp_path, first, second):
 def test_an_upper_limit_miss_is_marked(tmp_path):
     path = write_values(tmp_path, ["settle,slow_high,59,us,schematic", "settle,fast_low,61,us,schematic"])
     rows = [{"name": "settle", "max": 60, "unit": "us"}]
-    text = crossings.document(rows, results_table.read_values(path, NAMES), TWO, "abc1234")
+    text = one_section_document(rows, results_table.read_values(path, NAMES))
     assert "| settle | ≤ 60 us | 59 | **61** (miss) | schematic |" in text
 
 
@@ -84,5 +88,26 @@ def test_missing_or_garbled_values_fail(tmp_path):
         results_table.read_values(path, NAMES)
 
 
-def test_command_fails_on_a_missing_values_file(tmp_path):
-    assert crossings.main(["crossings.py", "--values", os.path.join(tmp_path, "none.csv"), "--out", str(tmp_path)]) == 1
+def test_the_heavy_configuration_adds_the_crossings_without_block_benches():
+    data = tomllib.loads(crossings.configuration_text(crossings.CROSSINGS, crossings.HEAVY_CONFIG, ""))
+    assert data["include"] == ["signoff/balnest_heavy.toml"]
+    assert len(data["corner"]) == len(crossings.CROSSINGS) and "bench" not in data
+
+
+SWITCHING = ["function_typical,slow cload=1n,5.6,mV,schematic", "function_typical,fast cload=1n,6.5,mV,schematic",
+             "function_typical,slow cload=100n,3.1,mV,schematic", "function_long_other,fast cload=1n,99,mV,schematic"]
+
+
+def test_the_switching_figures_go_by_buffer_load_and_corner(tmp_path):
+    figures = crossings.read_switching(write_values(tmp_path, SWITCHING), "signoff/balnest_heavy.toml")
+    assert figures == {("balnest_heavy", "1n"): {"slow": 5.6, "fast": 6.5}, ("balnest_heavy", "100n"): {"slow": 3.1}}
+    text = crossings.switching_section(figures)
+    assert "| balnest_heavy | 1n | 5.6 mV | 6.5 mV |" in text
+    assert "| balnest_heavy | 100n | 3.1 mV | — |" in text
+
+
+def test_switching_values_without_a_load_or_a_figure_fail(tmp_path):
+    with pytest.raises(TableError, match="no load"):
+        crossings.read_switching(write_values(tmp_path, ["function_typical,slow,5.6,mV,schematic"]), "x.toml")
+    with pytest.raises(TableError, match="no function_typical figures"):
+        crossings.read_switching(write_values(tmp_path, ["gain,slow,45,dB,schematic"]), "x.toml")

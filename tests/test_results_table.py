@@ -141,3 +141,14 @@ def test_a_row_from_the_model_says_so(tmp_path, monkeypatch):
     text = results_table.table(rows, results_table.read_values(path), drawn={"whole"}, modelled=modelled)
     assert "| model_settling | ≤ 15 % | 3.2 | — | — | model |" in text
     assert "| gain | ≥ 40 dB | 45 | — | — | extracted core |" in text
+
+
+def test_each_table_goes_between_its_own_markers():
+    text = (f"a\n{results_table.BEGIN}\nold\n{results_table.END}\n"
+            f"b\n{results_table.HEAVY_BEGIN}\nolder\n{results_table.HEAVY_END}\nc\n")
+    text = results_table.replace_between_markers(text, "heavy table", results_table.HEAVY_BEGIN, results_table.HEAVY_END)
+    assert "heavy table" in text.split(results_table.HEAVY_BEGIN)[1]
+    assert "\nold\n" in text and "older" not in text
+    with pytest.raises(TableError, match="markers are missing"):
+        results_table.replace_between_markers("only\n" + results_table.BEGIN + "\n" + results_table.END, "t",
+                                              results_table.HEAVY_BEGIN, results_table.HEAVY_END)

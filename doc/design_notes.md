@@ -301,3 +301,29 @@ the core drawn and extracted; the third ran `loop` at tt, slow and fast
 Outcome: the design keeps its units. The stretch is reachable (attempt 1) only
 by spending margin on the offset, noise and settling rows, so it stays in
 signoff/pending as unmet with 47.84 dB.
+
+## The tail ratio left its band under mismatch
+
+Seen: over 30 fixed-seed mismatch samples the fast-to-economy tail ratio
+spread from 8.85 to 10.65 at the slow corner (sigma 0.46), against the
+project's band of 9 to 11, which had been judged at nominal devices only
+(`signoff sim signoff/balnest.toml bias_mirrors --corner slow --samples 30`,
+with the amplifier as the load).
+
+Cause: the economy range runs on one bias unit, so that unit's mismatch
+against the average of the nine fast units sets almost the whole spread.
+Doubling the unit's length and width at the same W/L cut the spread by half
+but raised the unit current 3.3 times at the slow corner, since the kit's
+2 µm devices have a higher threshold than 4 µm ones, and the unit would no
+longer track the reference's narrow device.
+
+Fix: the economy unit is three parallel strings of three units in series,
+each unit the same self-cascoded pair as the reference's narrow device. The
+strings carry about one unit current (5% less at tt) with nine units of
+area. Over 30 samples the ratio now spreads from 10.02 to 10.60 at tt, 9.82 to
+10.52 at slow and 9.61 to 10.01 at fast, and the project's row
+`tail_ratio_mismatch` holds every sample to 9 to 11 at the three corners.
+The nominal ratio moved from 9.88 to 10.29 at tt, so one dropped fast unit
+(8/9 of the fast current) would read 9.26 and pass the band. The planted
+fault of the bias mirrors became a dropped economy string, which reads 14.9
+at tt, 14.7 at slow and 13.9 at fast.
