@@ -223,3 +223,57 @@ Review of the first landed design
        catch the fault.
      - ``tests/faults/no_startup.patch`` (``[[fault]]``, fails
        ``spec:startup``), which a fault run plants at tt, slow and fast.
+
+Review of the drawn design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The datasheet gave the typical-corner supply current as its minimum,
+       typical and maximum, while the supply bench reads 14.1 µA and
+       110.0 µA at the fast corner and 3.63 µA and 31.6 µA at the slow one.
+     - medium
+     - The datasheet states the supply current at tt, slow and fast in both
+       ranges and at 1.2 V over temperature. The limit stays at the typical
+       corner.
+     - ``make datasheet-data`` runs ``supply`` at tt, slow and fast and over
+       supply and temperature at tt, and ``make datasheet`` writes the
+       datasheet's supply table from those runs, naming the commit
+       (``scripts/datasheet.py``, tested in ``tests/test_datasheet.py``).
+   * - T2
+     - The out-of-reach record of ``gain_fast_ends`` counted the design
+       itself as an attempt, while the stacked output units kept as a patch
+       meet it.
+     - medium
+     - Not repaired yet: the stacked units need the core redrawn, and both
+       stay open in ``signoff/pending``.
+     - ``loop`` with the core extracted, once the core is redrawn.
+   * - T3
+     - The startup, startup_release and bias_mirrors benches loaded VBN and
+       VBT with a controlled source and PMOS copies made with ``m``.
+     - low
+     - The startup and startup_release benches hold the whole buffer in the
+       fast range, and the bias_mirrors bench the four blocks wired as
+       balnest with the reference and mirrors on a metered supply, so VBN and
+       VBT see the real mirrors and the extracted amplifier.
+     - ``startup``, ``startup_release`` and ``bias_mirrors`` at every
+       corner, and ``start_release`` over its 30 samples at the slow corner,
+       in every sign-off run.
+   * - T4
+     - Over 30 mismatch samples the tail ratio spread from 8.85 to 10.65 at
+       the slow corner, outside the band of 9 to 11 that was judged at
+       nominal devices only.
+     - low
+     - The economy bias unit is three parallel strings of three units in
+       series, nine units of area at one unit of current, which cuts the
+       spread to 9.61 to 10.60 over the three corners.
+     - The project's own row ``tail_ratio_mismatch``: every one of 30
+       samples at tt, slow and fast within 9 to 11 (``bias_mirrors``).

@@ -35,7 +35,6 @@ RANGES = ("economy", "fast")
 LOADS = ("100p", "1n", "10n")
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-20, 27, 85)
-STEP_START = 20e-6
 STEP_WINDOWS = {"economy": 250e-6, "fast": 40e-6}
 NOISE_FREQUENCY = 10e3
 
@@ -54,6 +53,15 @@ SIMULATIONS = {
 # Runs for tables rather than plots: name, bench and options
 TABLE_SIMULATIONS = {
     "supply_corners": ("supply", ["--corner", ",".join(CORNERS)]),
+}
+
+# The heavy variant's plots: name, bench and options
+HEAVY_CONFIG = "signoff/balnest_heavy.toml"
+HEAVY_LOADS = ("1n", "10n", "100n")
+HEAVY_STEP_WINDOWS = {"economy": 1500e-6, "fast": 150e-6}
+HEAVY_SIMULATIONS = {
+    "heavy_loop": ("loop", ["--corner", "tt", "--at", f"cload={sweep(HEAVY_LOADS)}"]),
+    "heavy_settle": ("settle", ["--corner", ",".join(CORNERS)]),
 }
 
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -221,11 +229,11 @@ def read_where(where):
 
 # Plot data
 
-def loop_data(data):
+def loop_data(data, loads=LOADS, out=None):
     """Loop gain T(f) of each range and load at tt, output at mid-supply."""
     curves = {}
-    for conditions, folder in runs(data, "loop"):
-        if conditions["corner"] != "tt" or "vin" in conditions or conditions.get("cload") not in LOADS:
+    for conditions, folder in runs(data, "loop", out):
+        if conditions["corner"] != "tt" or "vin" in conditions or conditions.get("cload") not in loads:
             continue
         for name in RANGES:
             sweep_table = measure.read_table(
@@ -233,18 +241,20 @@ def loop_data(data):
                 ["frequency", "real(outa)", "imag(outa)", "real(outd)", "imag(outd)"])
             loop = -measure.complex_column(sweep_table, "outa") / measure.complex_column(sweep_table, "outd")
             curves[(name, conditions["cload"])] = (sweep_table["frequency"], loop)
-    missing = [f"{name} {load}" for name in RANGES for load in LOADS if (name, load) not in curves]
+    missing = [f"{name} {load}" for name in RANGES for load in loads if (name, load) not in curves]
     if missing:
         raise DatasheetError(f"loop: no tt run at mid-supply for {', '.join(missing)}")
     return curves
 
 
-def settle_data(data):
-    """Time and both outputs of the step bench at each corner, with the load."""
+def settle_data(data, out=None):
+    """Time and both outputs of the step bench at each corner, with the load and the start of the first step."""
     found = {}
-    for corner, folder in one_run_a_corner(data, "settle").items():
+    for corner, folder in one_run_a_corner(data, "settle", out).items():
         table = measure.read_table(os.path.join(folder, "settle.txt"), ["time", "v(out_economy)", "v(out_fast)"])
-        found[corner] = (table, deck_parameter(folder, "cload"))
+        windows = measure.read_windows(os.path.join(folder, "settle_windows.txt"))
+        start = min(start for start, _ in windows.values())
+        found[corner] = (table, deck_parameter(folder, "cload"), start)
     return found
 
 
@@ -349,10 +359,10 @@ def loads_label(loads):
     return " and ".join(load_label(load) for load in sorted(set(loads)))
 
 
-def plot_loop(curves, path, footnote):
+def plot_loop(curves, path, footnote, loads=LOADS):
     figure, axes = new_figure(2, 2, sharex=True)
     for column, name in enumerate(RANGES):
-        for load in LOADS:
+        for load in loads:
             frequency, loop = curves[(name, load)]
             f_cross, margin = measure.crossover(frequency, loop)
             label = f"{load_label(load)}, {f_cross / 1e3:.3g} kHz, {margin:.0f} deg"
@@ -372,14 +382,14 @@ def plot_loop(curves, path, footnote):
     finish(figure, path, footnote)
 
 
-def plot_settle(steps, path, footnote):
+def plot_settle(steps, path, footnote, windows=STEP_WINDOWS):
     figure, axes = new_figure(1, 2)
-    load = loads_label(load for _, load in steps.values())
+    load = loads_label(load for _, load, _ in steps.values())
     for column, name in enumerate(RANGES):
-        window = STEP_WINDOWS[name]
-        for corner, (table, _) in steps.items():
-            keep = (table["time"] >= STEP_START - 0.05 * window) & (table["time"] <= STEP_START + window)
-            axes[column].plot(1e6 * (table["time"][keep] - STEP_START), table[f"v(out_{name})"][keep],
+        window = windows[name]
+        for corner, (table, _, start) in steps.items():
+            keep = (table["time"] >= start - 0.05 * window) & (table["time"] <= start + window)
+            axes[column].plot(1e6 * (table["time"][keep] - start), table[f"v(out_{name})"][keep],
                               color=COLOURS[corner], label=corner)
         axes[column].set_title(f"{name} range, {load}")
         axes[column].set_xlabel("time from the input step (us)")
@@ -465,9 +475,9 @@ def read_commit(data):
     return commit
 
 
-def footnote(bench, commit, drawn):
+def footnote(bench, commit, drawn, config=CONFIG, options=None):
     netlist = "amplifier core extracted from its layout" if bench in drawn else "schematic"
-    command = " ".join(["signoff sim", CONFIG, bench, *SIMULATIONS[bench]])
+    command = " ".join(["signoff sim", config, bench, *(SIMULATIONS[bench] if options is None else options)])
     return f"{command} at commit {commit}, {netlist}; drawn by scripts/datasheet.py (make datasheet)"
 
 
@@ -479,6 +489,8 @@ def read_all(data):
         "supply": supply_data(data),
         "supply_corners": supply_corner_data(data),
         "noise": noise_data(data),
+        "heavy_loop": loop_data(data, HEAVY_LOADS, "heavy_loop"),
+        "heavy_settle": settle_data(data, "heavy_settle"),
     }
 
 
@@ -500,6 +512,14 @@ def write_plots(data, folder=PLOTS, config=CONFIG, document=DOCUMENT):
     plot_noise(found["noise"], target["noise"], footnote("noise", commit, drawn),
                noise_limit[0] if noise_limit else None)
 
+    heavy_drawn = results_table.drawn_benches(HEAVY_CONFIG)
+    heavy_notes = {name: footnote(bench, commit, heavy_drawn, HEAVY_CONFIG, options)
+                   for name, (bench, options) in HEAVY_SIMULATIONS.items()}
+    plot_loop(found["heavy_loop"], os.path.join(folder, "datasheet_heavy_loop.png"), heavy_notes["heavy_loop"],
+              HEAVY_LOADS)
+    plot_settle(found["heavy_settle"], os.path.join(folder, "datasheet_heavy_settle.png"), heavy_notes["heavy_settle"],
+                HEAVY_STEP_WINDOWS)
+
 
 # Simulations for the plots
 
@@ -508,10 +528,11 @@ def run_simulations(data):
     with open(os.path.join(data, "commit.txt"), "w") as handle:
         handle.write(crossings.commit() + "\n")
     begun = time.monotonic()
-    jobs = [(bench, bench, options) for bench, options in SIMULATIONS.items()]
-    jobs += [(out, bench, options) for out, (bench, options) in TABLE_SIMULATIONS.items()]
-    for out, bench, options in jobs:
-        command = ["signoff", "sim", CONFIG, bench, *options, "-j", "1", "--samples", "0",
+    jobs = [(CONFIG, bench, bench, options) for bench, options in SIMULATIONS.items()]
+    jobs += [(CONFIG, out, bench, options) for out, (bench, options) in TABLE_SIMULATIONS.items()]
+    jobs += [(HEAVY_CONFIG, out, bench, options) for out, (bench, options) in HEAVY_SIMULATIONS.items()]
+    for config, out, bench, options in jobs:
+        command = ["signoff", "sim", config, bench, *options, "-j", "1", "--samples", "0",
                    "--out", os.path.join(data, out)]
         print(f"datasheet.py: {' '.join(command)}", flush=True)
         started = time.monotonic()

@@ -252,3 +252,28 @@ def test_the_supply_table_puts_each_figure_under_its_corner(tmp_path):
     # tt at 1.2 V: 50 + 1.2 + temperature / 10
     assert rows["fast"][3:] == ["49.2 µA", "53.9 µA", "59.7 µA"]
     assert "at commit abc1234" in text
+
+
+SETTLE = "time v(out_economy) v(out_fast)\n0 0.45 0.45\n5e-5 0.45 0.6\n1e-4 0.6 0.75\n"
+
+
+def settle_runs(tmp_path, windows):
+    top = os.path.join(tmp_path, "heavy_settle", "spec", "settle")
+    for corner in datasheet.CORNERS:
+        files = {"settle.txt": SETTLE}
+        if windows is not None:
+            files["settle_windows.txt"] = windows
+        run_folder(top, corner, f"{PROCESSES[corner]}, 1.2 V, 27 C", {}, files)
+    return str(tmp_path)
+
+
+def test_the_step_starts_where_the_deck_says(tmp_path):
+    found = datasheet.settle_data(settle_runs(tmp_path, "down 320e-6 620e-6\nup 20e-6 320e-6\n"), "heavy_settle")
+    table, load, start = found["slow"]
+    assert (load, start) == ("1n", pytest.approx(20e-6))
+    assert list(table["v(out_fast)"]) == [0.45, 0.6, 0.75]
+
+
+def test_a_step_without_its_windows_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no list of step windows"):
+        datasheet.settle_data(settle_runs(tmp_path, None), "heavy_settle")
