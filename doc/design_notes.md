@@ -327,3 +327,48 @@ The nominal ratio moved from 9.88 to 10.29 at tt, so one dropped fast unit
 (8/9 of the fast current) would read 9.26 and pass the band. The planted
 fault of the bias mirrors became a dropped economy string, which reads 14.9
 at tt, 14.7 at slow and 13.9 at fast.
+
+## The model's equation assumed a held common source
+
+Seen: generalised to four steps, the model's equation for the core's
+transconductance gave 156 unit gm for the variant's ratio set, while
+following the small-signal currents through the built core gives 155, and
+36 against 34.3 for the three-step.
+
+Cause: equation (13) of the NCM paper holds the input sub-devices' common
+source at AC ground. Each half of the project's cores has its own tail, so
+its common source follows the inputs by the units on each input.
+
+Fix: `model/balnest_model.py` follows the currents with the common source of
+each half free, and keeps the held case for the check against the paper. The
+model's Gm still comes from the simulated core, so only the printed
+`gm_equation_*_us` moved (balnest at tt: 218.4 µS to 208.0 µS in economy,
+1280 µS to 1219 µS in fast, one `model` run at tt before and after).
+
+## A device value that ngspice could not read kept the last level's value
+
+Seen: while the model's core deck was extended to read each sub-device's gm,
+a misnamed device left its figure at the previous output level's value, and
+the weighted mean of the sub-devices hardly moved.
+
+Cause: a vector that ngspice cannot evaluate keeps its old value, as a failed
+`meas` does.
+
+Fix: every device figure of the model decks starts at −1 before it is read,
+and `model/block_parameters.py` rejects any sub-device gm that is not
+positive.
+
+## The model settles 8 to 10% fast into 10 nF
+
+Seen: the variant's `model` bench reads the model's fast-range settling into
+10 nF 7.9% (tt), 8.2% (slow) and 9.9% (fast) shorter than the transistors'
+(one run a corner), against 2.5% to 3.4% for balnest into 1 nF.
+
+Cause: the model's core current is a tanh that reaches its limit within
+I/Gm of input, about 28 mV at tt. The four-step core steers over about
+100 mV: at the fast corner it gives 69% of its largest current at 50 mV and
+87% at 100 mV, against 84% and 98% for the tanh, so the transistors slew
+more slowly in the second half of the step.
+
+Fix: none yet, since the row (at most 15%) is met. Taking the core's current
+from its simulated transfer curve instead of the tanh would close the gap.
