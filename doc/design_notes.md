@@ -347,9 +347,9 @@ model's Gm still comes from the simulated core, so only the printed
 
 ## A device value that ngspice could not read kept the last level's value
 
-Seen: while the model's core deck was extended to read each sub-device's gm,
-a misnamed device left its figure at the previous output level's value, and
-the weighted mean of the sub-devices hardly moved.
+Seen: in the model's core deck, which loops over three output levels, a
+device parameter that ngspice could not read kept the value of the previous
+level, and one such sub-device hardly moves the weighted mean of their gm.
 
 Cause: a vector that ngspice cannot evaluate keeps its old value, as a failed
 `meas` does.
