@@ -256,8 +256,11 @@ BIASED_SHARE = 0.2
 MIN_GAIN_DB = 40.0
 
 
-def read_ratios(path):
-    """Rows of range, half, level and the three diode ratios M4, M6 and M8."""
+def read_ratios(path, diodes=3):
+    """Rows of range, half, level and one ratio for each diode, first mirror to last.
+
+    The three-step writes M4, M6 and M8, the four-step its first, second, third and last diodes.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no diode ratios (did the simulation run?)")
     rows = []
@@ -266,8 +269,9 @@ def read_ratios(path):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 6 or words[0] not in RANGES or words[1] not in ("l", "r"):
-                raise MeasureError(f"{path}:{number}: unreadable row '{line.strip()}'")
+            if len(words) != 3 + diodes or words[0] not in RANGES or words[1] not in ("l", "r"):
+                raise MeasureError(f"{path}:{number}: unreadable row '{line.strip()}' "
+                                   f"(range, half, level and {diodes} diode ratios)")
             try:
                 values = [float(word) for word in words[2:]]
             except ValueError:
@@ -286,8 +290,8 @@ def read_ratios(path):
     return rows
 
 
-def bench_yield(folder):
-    rows = read_ratios(os.path.join(folder, "yield_ratios.txt"))
+def bench_yield(folder, diodes=3, last="m8"):
+    rows = read_ratios(os.path.join(folder, "yield_ratios.txt"), diodes)
     figures = {}
     passed = True
     for name in RANGES:
@@ -299,17 +303,22 @@ def bench_yield(folder):
         figures[f"gain_{name}_db"] = gain
         figures[f"ratio_min_{name}"] = smallest
         for half in ("l", "r"):
-            figures[f"ratio_m8_{name}_{half}"] = min(
-                ratios[2] for row_range, row_half, _, ratios in rows if row_range == name and row_half == half)
-        figures[f"ratio_m8_{name}"] = min(figures[f"ratio_m8_{name}_l"], figures[f"ratio_m8_{name}_r"])
+            figures[f"ratio_{last}_{name}_{half}"] = min(
+                ratios[-1] for row_range, row_half, _, ratios in rows if row_range == name and row_half == half)
+        figures[f"ratio_{last}_{name}"] = min(figures[f"ratio_{last}_{name}_l"], figures[f"ratio_{last}_{name}_r"])
         passed = passed and smallest >= BIASED_SHARE and gain >= MIN_GAIN_DB
     figures["ratio_min"] = min(figures[f"ratio_min_{name}"] for name in RANGES)
     figures["ok"] = 1 if passed else 0
     return figures
 
 
+def bench_yield_heavy(folder):
+    """The four-step's yield, with its last diode printed as ratio_last."""
+    return bench_yield(folder, diodes=4, last="last")
+
+
 BENCHES = {"loop": bench_loop, "settle": bench_settle, "overshoot": bench_overshoot, "yield": bench_yield, "function": bench_function,
-           "function_long": bench_function}
+           "function_long": bench_function, "yield_heavy": bench_yield_heavy}
 
 
 def main(argv):

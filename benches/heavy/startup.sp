@@ -1,0 +1,115 @@
+* balnest_heavy reference start-up
+.include ../../circuits/balnest_heavy.sp
+.param cload=10n
+
+* supplies and the DAC input for the three cases
+vsup_fast vdd_fast 0 pwl(0 0 1u {vdd})
+vsup_slow vdd_slow 0 pwl(0 0 1m {vdd})
+vsup_held vdd_held 0 {vdd}
+vin in 0 0.3
+
+* Each case is a whole buffer in the fast range, so VBN and VBT carry the
+* bias mirrors and the four-step amplifier as their loads.
+
+* 1 us ramp
+xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_fast range_fast vdd_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer_fast vdd_fast 0 in_fast out_fast range_fast balnest_heavy
+cl_fast out_fast 0 {cload}
+
+* 1 ms ramp
+xrsource_slow in in_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_slow range_slow vdd_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer_slow vdd_slow 0 in_slow out_slow range_slow balnest_heavy
+cl_slow out_slow 0 {cload}
+
+* held supply, started from the zero-current state
+xrsource_held in in_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_held range_held vdd_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer_held vdd_held 0 in_held out_held range_held balnest_heavy
+cl_held out_held 0 {cload}
+.ic v(xbuffer_held.xreference.vbp)={vdd} v(xbuffer_held.vbn)=0 v(xbuffer_held.xreference.src)=0
+.ic v(xbuffer_held.vbt)={vdd} v(xbuffer_held.xbias.fast)=0 v(range_held)={vdd}
+.ic v(xbuffer_held.xbias.range_n)=0 v(xbuffer_held.xbias.range_p)={vdd}
+
+* The start-up's own nodes start where they sit while the core is stuck. The
+* control section takes these values from the forced case's operating point.
+.param ic_pull1={vdd} ic_pull2={vdd} ic_pull3={vdd} ic_pull4={vdd} ic_pull5={vdd} ic_pull6={vdd} ic_pull7={vdd} ic_pull8={vdd} ic_pull9={vdd} ic_pull10={vdd}
++ ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_detect={vdd}
+.ic v(xbuffer_held.xreference.pull1)={ic_pull1} v(xbuffer_held.xreference.pull2)={ic_pull2} v(xbuffer_held.xreference.pull3)={ic_pull3} v(xbuffer_held.xreference.pull4)={ic_pull4} v(xbuffer_held.xreference.pull5)={ic_pull5}
+.ic v(xbuffer_held.xreference.pull6)={ic_pull6} v(xbuffer_held.xreference.pull7)={ic_pull7} v(xbuffer_held.xreference.pull8)={ic_pull8} v(xbuffer_held.xreference.pull9)={ic_pull9} v(xbuffer_held.xreference.pull10)={ic_pull10}
+.ic v(xbuffer_held.xreference.pull11)={ic_pull11} v(xbuffer_held.xreference.pull12)={ic_pull12} v(xbuffer_held.xreference.pull13)={ic_pull13} v(xbuffer_held.xreference.pull14)={ic_pull14} v(xbuffer_held.xreference.pull15)={ic_pull15}
+.ic v(xbuffer_held.xreference.pull16)={ic_pull16} v(xbuffer_held.xreference.pull17)={ic_pull17} v(xbuffer_held.xreference.pull18)={ic_pull18} v(xbuffer_held.xreference.pull19)={ic_pull19}
+.ic v(xbuffer_held.xreference.detect)={ic_detect}
+
+* zero-current state held by force at full supply
+* VBN is tied to VSS, so the operating point shows where the start-up sits and what it drives into VBN.
+xref_stuck vdd_held 0 vbn_stuck beta_multiplier
+vstuck vbn_stuck 0 0
+
+.control
+set num_threads=1
+
+* find the start-up's nodes in the stuck state
+save all i(vstuck)
+echo "startup: zero-current state held by force"
+op
+let detect_stuck_v = v(xref_stuck.detect)
+let start_drive_na = 1e9 * i(vstuck)
+echo "detect_stuck_v = $&detect_stuck_v"
+echo "start_drive_na = $&start_drive_na"
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
+  let stuck_node = v(xref_stuck.pull$k)
+  alterparam ic_pull$k = $&stuck_node
+end
+alterparam ic_detect = $&detect_stuck_v
+reset
+
+* run the three cases
+* The held case starts from an operating point with its nodes forced, not
+* from uic, so that no charge is shared at the first step. A largest step of
+* 1 us gave the same currents to four digits as 100 ns at tt.
+save @n.xbuffer_fast.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer_slow.xreference.xp_copy.nsg13_lv_pmos[ids]
++ @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer_fast.xreference.xp_pull1.nsg13_lv_pmos[ids]
++ @n.xbuffer_slow.xreference.xp_pull1.nsg13_lv_pmos[ids] @n.xbuffer_held.xreference.xp_pull1.nsg13_lv_pmos[ids]
+echo "startup: 1 us ramp, 1 ms ramp and held supply from zero current"
+tran 10n 1.1m 0 1u
+
+* read the ramp cases 20 us after the supply is complete
+let i_fast = -1
+let i_slow = -1
+meas tran i_fast find @n.xbuffer_fast.xreference.xp_copy.nsg13_lv_pmos[ids] at=21u
+meas tran i_slow find @n.xbuffer_slow.xreference.xp_copy.nsg13_lv_pmos[ids] at=1.02m
+
+* read the held case 100 ns after the start
+* Leakage mirrored into VBN can start the core without its start device, but
+* not this early, so this reading tells a missing start device from a working one.
+let i_held = -1
+let i_held_late = -1
+meas tran i_held find @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] at=100n
+meas tran i_held_late find @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] at=1.1m
+
+let iref_fast_ramp_ua = i_fast * 1e6
+let iref_slow_ramp_ua = i_slow * 1e6
+let iref_held_ua = i_held * 1e6
+let iref_held_final_ua = i_held_late * 1e6
+let iref_ua = min(iref_fast_ramp_ua, min(iref_slow_ramp_ua, iref_held_ua))
+echo "iref_fast_ramp_ua = $&iref_fast_ramp_ua"
+echo "iref_slow_ramp_ua = $&iref_slow_ramp_ua"
+echo "iref_held_ua = $&iref_held_ua"
+echo "iref_held_final_ua = $&iref_held_final_ua"
+echo "iref_ua = $&iref_ua"
+
+* read the pull-up current once the core runs, worst of the three cases
+* Each reading starts at a value that fails, because a failed measure keeps
+* the old value and the figure takes a maximum.
+let pull_held = 1
+let pull_fast = 1
+let pull_slow = 1
+meas tran pull_held find @n.xbuffer_held.xreference.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_fast find @n.xbuffer_fast.xreference.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+meas tran pull_slow find @n.xbuffer_slow.xreference.xp_pull1.nsg13_lv_pmos[ids] at=1.1m
+let startup_idle_na = 1e9 * max(abs(pull_held), max(abs(pull_fast), abs(pull_slow)))
+echo "startup_idle_na = $&startup_idle_na"
+.endc
+.end
