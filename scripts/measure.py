@@ -186,6 +186,60 @@ def bench_loop(folder):
     return figures
 
 
+MIRROR_NODES = ("first_l", "first_r", "second_l", "second_r", "third_l", "third_r", "last_l", "last_r", "output")
+
+
+def read_poles(path):
+    """Rows of range, mirror node and pole in kHz, as the four-step loop deck writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no mirror poles (did the simulation run?)")
+    poles = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 3 or words[0] not in RANGES or words[1] not in MIRROR_NODES:
+                raise MeasureError(f"{path}:{number}: unreadable row '{line.strip()}'")
+            try:
+                pole = float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()}'") from None
+            if not math.isfinite(pole) or pole <= 0:
+                raise MeasureError(f"{path}:{number}: pole {words[2]} is not a positive frequency")
+            if (words[0], words[1]) in poles:
+                raise MeasureError(f"{path}:{number}: second pole for {words[1]} in the {words[0]} range")
+            poles[(words[0], words[1])] = pole
+    for name in RANGES:
+        missing = [node for node in MIRROR_NODES if (name, node) not in poles]
+        if missing:
+            raise MeasureError(f"{path}: no pole for {', '.join(missing)} in the {name} range")
+    return poles
+
+
+def bench_loop_poles(folder):
+    """The loop figures, with each mirror pole over the crossover beside the phase margin.
+
+    A nested or last mirror is judged by the lower of its two halves.
+    """
+    loop = bench_loop(folder)
+    poles = read_poles(os.path.join(folder, "loop_poles.txt"))
+    figures = {}
+    for name in RANGES:
+        f_cross = loop[f"fc_{name}_khz"]
+        for figure in (f"gain_{name}_db", f"fc_{name}_khz", f"pm_{name}_deg"):
+            figures[figure] = loop[figure]
+        for mirror in ("first", "second", "third", "last"):
+            worst = min(poles[(name, f"{mirror}_l")], poles[(name, f"{mirror}_r")])
+            figures[f"{mirror}_pole_ratio_{name}"] = worst / f_cross
+        figures[f"output_pole_ratio_{name}"] = poles[(name, "output")] / f_cross
+        figures[f"nested_pole_ratio_{name}"] = min(figures[f"{mirror}_pole_ratio_{name}"]
+                                                   for mirror in ("first", "second", "third"))
+        for figure in (f"fd_{name}_khz", f"pole_ratio_{name}"):
+            figures[figure] = loop[figure]
+    return figures
+
+
 def read_windows(path):
     """Rows of a step name and the start and end of its window, in s, as a deck writes them."""
     if not os.path.isfile(path):
@@ -318,7 +372,7 @@ def bench_yield_heavy(folder):
 
 
 BENCHES = {"loop": bench_loop, "settle": bench_settle, "overshoot": bench_overshoot, "yield": bench_yield, "function": bench_function,
-           "function_long": bench_function, "yield_heavy": bench_yield_heavy}
+           "function_long": bench_function, "yield_heavy": bench_yield_heavy, "loop_poles": bench_loop_poles}
 
 
 def main(argv):

@@ -1,0 +1,54 @@
+* balnest_heavy supply current
+.include ../../circuits/balnest_heavy.sp
+.param cload=1n
+
+* separate supplies for the two ranges, ramped from zero
+vdd_economy vdd_economy 0 pwl(0 0 10u {vdd})
+vdd_fast vdd_fast 0 pwl(0 0 10u {vdd})
+vin in 0 0.3
+xrrange_economy range_economy 0 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_fast vdd_fast range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+
+* one buffer in each range
+xrsource_economy in in_economy 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xeconomy vdd_economy 0 in_economy out_economy range_economy balnest_heavy
+cl_economy out_economy 0 {cload}
+xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xfast vdd_fast 0 in_fast out_fast range_fast balnest_heavy
+cl_fast out_fast 0 {cload}
+
+.control
+set num_threads=1
+tran 0.2u 800u uic
+
+* average over the last 100 us, once the output has settled
+meas tran idd_economy avg i(vdd_economy) from=700u to=800u
+meas tran idd_fast avg i(vdd_fast) from=700u to=800u
+meas tran out_economy find v(out_economy) at=800u
+meas tran out_fast find v(out_fast) at=800u
+if abs(out_economy - 0.6) gt 0.05 or abs(out_fast - 0.6) gt 0.05
+  echo "supply: output has not settled at 0.6 V, no figures"
+  quit 1
+end
+let idd_economy_ua = -1e6 * idd_economy
+let idd_fast_ua = -1e6 * idd_fast
+echo "idd_economy_ua = $&idd_economy_ua"
+echo "idd_fast_ua = $&idd_fast_ua"
+
+* output branches against twelve times the last diode, at the last time point
+foreach range economy fast
+  foreach half l r
+    let branch = 0
+    foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
+      let branch = branch + @n.x{$range}.xamplifier.xout_{$half}{$unit}.nsg13_lv_nmos[ids]
+    end
+    let branch_ua = 1e6 * branch
+    let nominal_ua = 12e6 * @n.x{$range}.xamplifier.xlast_diode_{$half}1.nsg13_lv_nmos[ids]
+    let branch_ratio = branch_ua / nominal_ua
+    echo "branch_{$half}_{$range}_ua = $&branch_ua"
+    echo "nominal_{$half}_{$range}_ua = $&nominal_ua"
+    echo "branch_ratio_{$half}_{$range} = $&branch_ratio"
+  end
+end
+.endc
+.end

@@ -1,0 +1,13 @@
+* balnest_heavy bias buffer
+.subckt balnest_heavy VDD VSS IN OUT RANGE
+xreference VDD VSS VBN beta_multiplier
+xbias VDD VSS VBN RANGE VBT bias_mirrors
+xamplifier VDD VSS IN FB OUT VBT ncm4_amplifier
+xdivider OUT FB VDD VSS RANGE feedback_divider
+
+* wire load estimates for the nets between the blocks
+cw_vbn VBN VSS 2f     $ short run from the reference to the mirrors
+cw_vbt VBT VSS 8f     $ tail gate line across the larger amplifier
+cw_fb FB VSS 3f       $ divider tap to the input gates, kept short for the divider pole
+cw_out OUT VSS 15f    $ output stage to the pin
+.ends balnest_heavy
