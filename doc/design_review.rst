@@ -277,3 +277,46 @@ Review of the drawn design
        spread to 9.61 to 10.60 over the three corners.
      - The project's own row ``tail_ratio_mismatch``: every one of 30
        samples at tt, slow and fast within 9 to 11 (``bias_mirrors``).
+
+Review of the four-step variant plan
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - tt, 1.2 V, fast range. With the three-step's measured branch currents,
+       set A would draw about 64 µA against 66 µA, a 3% margin.
+     - high
+     - Ratio set B with tail units of 0.45 of the VBT diode's width, and
+       stacked last-mirror units, so that each output branch passes at most
+       1.2 times Kout times its last-diode current. The variant draws
+       5.78 µA and 55.4 µA at tt, with branch ratios of 1.08 to 1.14.
+     - ``supply`` of ``signoff/balnest_heavy.toml`` at tt prints each output
+       branch current beside Kout times its last-diode current, held by
+       ``supply_*``. One run each with the kit's resistors at wcs and bcs and
+       tt transistors reads 4.60 µA and 44.0 µA, and 7.77 µA and 74.7 µA:
+       every bias current follows the reference, which rises about 1.35
+       times with bcs resistors. The limit is judged at the typical corner
+       only.
+   * - H2
+     - Fast range, 1 nF, tt. Four nested mirrors at the three-step's pole
+       budget give about 57° of margin.
+     - medium
+     - Mirror units sized for the variant's lower crossover. At 1 nF the
+       nested mirrors sit at 26 or more times the crossover, the last
+       mirror at 16 or more and the PMOS output mirror at 75 or more, and
+       the margin is 80° or more at every corner.
+     - ``loop`` at 1 nF prints each mirror pole over the crossover beside
+       the phase margin, held by the project's own rows
+       ``mirror_pole_nested_*`` (at least 12), ``mirror_pole_last_*`` and
+       ``mirror_pole_output_*`` (at least 10). ``overshoot`` steps the output
+       by 10 mV into 1 nF, held by ``overshoot_*`` (at most 8.8%). The
+       planted fault ``tests/faults/ncm4_last_stack_length.patch`` brings
+       the last pole to the crossover and fails ``pm_fast``.

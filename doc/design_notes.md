@@ -372,3 +372,91 @@ more slowly in the second half of the step.
 
 Fix: none yet, since the row (at most 15%) is met. Taking the core's current
 from its simulated transfer curve instead of the tanh would close the gap.
+
+## The four-step output branches passed too much current
+
+Seen: the first cut of `ncm4_amplifier`, with single 6 µm by 2 µm last-mirror
+units, passed 1.29 to 1.69 times Kout times the last-diode current in its
+output branches, and the variant drew 63.8 µA in the fast range at tt
+(`signoff sim signoff/balnest_heavy.toml supply --corner tt`), against the
+59 µA budget.
+
+Cause: each output unit sits at a higher drain voltage than the last diode
+(0.6 V to 0.75 V against about 0.35 V), and a single unit of that length
+passes up to 1.5 times its diode's current there. The last diode also drew
+1.07 unit currents.
+
+Fix: every last-mirror unit, the diode too, is an 8 µm by 1.5 µm upper device
+over a 16 µm by 0.2 µm lower one. The branches now pass 1.08 to 1.14 times
+their nominal share, and the variant draws 5.78 µA and 55.4 µA at tt.
+
+## The first output stack lost its headroom
+
+Seen: a stack of an 8 µm by 1 µm upper device over a 2 µm by 2 µm lower one
+held the branch ratio at 1.04, but left the upper device 48 mV out of
+saturation at OUT = 0.2 V in the fast range, ff, 85 C and 1.08 V
+(`accuracy` at the fast corner with VDD at 1.08 V).
+
+Cause: the narrow lower device dropped 112 mV at the largest unit current.
+
+Fix: a wide, short lower device (16 µm by 0.2 µm, W/L 80), which drops
+25 mV to 57 mV. The sizes came from a sweep of 372 stack sizes against the
+branch ratio and the headroom.
+
+## The four-step last diode mismatched too much in the first cut
+
+Seen: with the three-step's 2.4 µm² input units and 16 µm² mirror units, the
+last-diode α of equation (21) of the NCM paper came to 0.23 at the yield
+corner (slow, −20 C, economy), against the budget of 0.17.
+
+Cause: the variant's unit current is under half the three-step's, so every
+unit runs deeper in weak inversion with a higher gm/Id, and the fourth step
+adds its own variance terms.
+
+Fix: input units of 6 µm by 0.9 µm (5.4 µm²) and nested mirror units of
+6 µm by 6 µm (36 µm²), which the low crossover of a 1 nF load allows. α is
+now 0.124 at tt and 0.151 at the yield corner, from the kit's mismatch
+coefficients and the simulated gm/Id.
+
+## The mirror poles read 2.8 times too high from the gate capacitance alone
+
+Seen: the loop bench's first estimate of the last-mirror pole, gm of the
+diodes over the summed `cgg` of the gates on the node, read 2.8 times higher
+than a node-admittance probe of the same node at tt.
+
+Cause: the kit's `cgg` leaves out the overlap and fringe capacitance, which
+is most of the gate of the short, wide lower devices of the stacks.
+
+Fix: the estimate adds each gate's `cgsol` and `cgdol`, each drain's junction
+and overlap capacitance (less `cdg` for a diode), and the wire load, with the
+left outputs' `cgdol` counted twice for its Miller effect into the PMOS
+diode. It now lands within −15% and +22% of the probes.
+
+## Operating points took most of the mismatch runs' time
+
+Seen: one sample of the variant's yield bench took about 40 s at the slow
+corner, and one accuracy run 35 s.
+
+Cause: at the slow corner every operating point from scratch failed dynamic
+and true gmin stepping before source stepping converged, about 10 s each.
+
+Fix: the variant's decks set `option gminsteps=0`, and the yield deck takes
+its three output levels from one DC sweep of IN. A yield sample now takes
+about 6 s with the same ratios to 1e-5, an offset sample 2.8 s instead of
+12.3 s, and the accuracy run 11 s.
+
+## Slips that the four-step core absorbs
+
+Seen: while a planted fault was chosen for `ncm4_amplifier`, one input gate on
+the wrong input, one nested mirror unit left out and one input drain in the
+wrong half each moved OUT by only 2 mV to 18 mV at tt, and 8 pF on one last
+mirror node left 70° of margin. None of them failed a row at every corner.
+
+Cause: the core's Gm is about 155 unit gm, so a slip worth a few units of
+current is a small input offset, and the other half's path bypasses one slow
+node.
+
+Fix: the planted fault is a slip that every corner shows, the last-mirror
+upper devices written 15 µm long instead of 1.5 µm, which brings the last
+mirror's pole down to one to three times the crossover at 1 nF and fails
+`pm_fast` (49.3°, 53.3° and 46.0° at tt, slow and fast on a patched copy).
