@@ -18,6 +18,9 @@ xfast vdd 0 in_fast out_fast range_fast balnest
 cl_fast out_fast 0 {cload}
 
 .control
+* Go straight to source stepping, because gmin stepping fails on this circuit
+* at the slow corner and then costs several times as long.
+option gminsteps=0
 op
 if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
   echo "offset: operating point is off its target, no figures"

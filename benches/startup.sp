@@ -70,7 +70,7 @@ echo "startup: 1 us ramp, 1 ms ramp and held supply from zero current"
 * Start from an operating point with the held nodes forced, not with uic.
 * With uic the first step redistributes charge, and the held core without its
 * start device already carried 0.17 uA 0.1 ns into the run at the fast corner.
-tran 10n 1.1m 0 100n
+tran 10n 1.1m 0 1u
 
 * Read the ramp cases 20 us after the supply is complete
 let i_fast = -1

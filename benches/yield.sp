@@ -39,6 +39,9 @@ cw_out_fast out_fast 0 10f
 set wr_singlescale
 set wr_vecnames
 echo > yield_ratios.txt
+* Go straight to source stepping, because gmin stepping fails on this circuit
+* at the slow corner and then costs several times as long.
+option gminsteps=0
 op
 let mid = v(in)
 
