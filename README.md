@@ -115,6 +115,9 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints.
 | IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 12 mV of twice IN from IN = 50 mV to 550 mV, reads 14 mV (economy) and 22 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V. Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
 | Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 58.5 degrees in economy and 59.7 degrees in fast, with the divider pole 3.8 and 5.8 times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run |
 | Load over 10 nF | Not specified. The load stays the dominant pole, so the loop stays stable (90 degrees at 22 nF in both ranges, same run), and settling slows in proportion to the load. | the same run; settling against load in doc/model_records.md |
+| balnest_heavy: load under 1 nF | Not specified. The crossover climbs toward the last mirror's pole: at tt, 65 degrees (fast) and 67 degrees (economy) at 330 pF, but 26 and 32 degrees at 100 pF. Use balnest there. | `signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=100p,330p,220n`, one run |
+| balnest_heavy: load over 100 nF | Not specified. The load stays the dominant pole (90 degrees at 220 nF in both ranges, same run), and settling slows in proportion to the load. | the same run |
+| balnest_heavy: RANGE open, RANGE changed, IN out of range | As for balnest, since the variant has the same reference, bias mirrors and divider. The range changes are held by its `function` and `function_long` rows. | `signoff/balnest_heavy.toml` |
 
 ## Using it
 
@@ -126,7 +129,7 @@ Set up a fresh machine and run the buffer's main job, the whole buffer at the ty
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make demo
 ```
 
-Run the tests, which are the project's own tests, the layout of the core with its extraction and rule figures, and then `signoff run` on every configuration in `signoff/` (`balnest.toml` for every row of the buffer, `ncm_amplifier.toml` for the drawn core alone):
+Run the tests, which are the project's own tests, the layout of the core with its extraction and rule figures, and then `signoff run` on every configuration in `signoff/` (`balnest.toml` for every row of the buffer, `ncm_amplifier.toml` for the drawn core alone, `balnest_heavy.toml` for every row of the heavy variant):
 
 ```
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make test
@@ -140,24 +143,24 @@ While designing, `make sim BENCH=loop CORNER=slow` draws and extracts the core, 
 | `make layout` | also extracts it and names the extracted devices after the schematic (build/extracted/ncm_amplifier_named.spice), which `signoff/balnest.toml` simulates |
 | `make rules` | prints the core's LU.b tie distance and wide-metal spacing (`scripts/layout_rules.py`) |
 | `make layout-png` | redraws doc/ncm_amplifier_layout.png from the GDS |
-| `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges and writes doc/crossings.md, outside CI |
+| `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges, the heavy variant's shortest benches there, and the range-switching sequence at the slow and fast corners, and writes doc/crossings.md, outside CI |
 | `make attempts` | reruns the recorded output-stage attempts on `gain_fast_ends` into signoff/attempts/ |
-| `make results` | writes the table above from the last sign-off run |
+| `make results` | writes the two tables above from the last sign-off runs |
 | `make schematic-check` | netlists xschem/balnest_tb.sch with xschem into build/xschem/ and runs it in ngspice; fails unless OUT ends within 20 mV of twice IN (part of `make test`) |
 | `make model-records` | settling against load and the noise spectrum from the model at tt, with transistor points, into doc/model_records.md and two plots, outside CI |
-| `make datasheet-data` | runs the datasheet's plot simulations one at a time into build/datasheet/ (about 5 minutes), outside CI |
-| `make datasheet COMMIT=<hash>` | redraws the datasheet plots in doc/ and writes the table in doc/datasheet.md from the last sign-off run, which COMMIT names |
+| `make datasheet-data` | runs the datasheet's plot and supply simulations of both buffers one at a time into build/datasheet/, outside CI |
+| `make datasheet COMMIT=<hash>` | redraws the datasheet plots in doc/, writes its supply table from the plot data, and writes its two tables of characteristics from the last sign-off runs, which COMMIT names |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits | one subcircuit a block, and the top level `balnest`; each device carries the reason for its size; a comment in `beta_multiplier` says which of its regular lines a short loop typed out |
+| circuits | one subcircuit a block, and the top levels `balnest` and `balnest_heavy`; each device carries the reason for its size; a comment in `beta_multiplier` says which of its regular lines a short loop typed out |
 | layout | the Magic Tcl script that draws the amplifier core from the kit's device generators |
 | model | the Python model of the buffer, the reading of its block simulations and the `model` bench that holds it to the transistors |
 | xschem | the symbol of the top level, its testbench schematic and the xschemrc that finds the kit's libraries |
-| benches | the ngspice testbenches that `signoff/balnest.toml` runs |
+| benches | the ngspice testbenches that `signoff/balnest.toml` runs, and in benches/heavy those of `signoff/balnest_heavy.toml` |
 | scripts | the measurements that the benches hand their data to, the device naming of the extraction, the layout rule measurements, the table writers and set-up |
-| signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff | the sign-off configurations, the copies of the locked limits and the pending list |
 | tests | the project's own tests, with their cases and planted faults |
 | doc | the datasheet and its plots, the design review, the design notes, the generated crossings table and model records, and the picture of the drawn core |
