@@ -361,8 +361,9 @@ positive.
 ## The model settles 8 to 10% fast into 10 nF
 
 Seen: the variant's `model` bench reads the model's fast-range settling into
-10 nF 7.9% (tt), 8.2% (slow) and 9.9% (fast) shorter than the transistors'
-(one run a corner), against 2.5% to 3.4% for balnest into 1 nF.
+10 nF 9.2% (tt), 9.9% (slow) and 10.2% (fast) shorter than the transistors'
+(`signoff run signoff/balnest_heavy.toml` at commit e9f6d52), against 2.2% to
+3.0% for balnest into 1 nF in the same session's run of `signoff/balnest.toml`.
 
 Cause: the model's core current is a tanh that reaches its limit within
 I/Gm of input, about 28 mV at tt. The four-step core steers over about
