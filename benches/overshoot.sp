@@ -22,6 +22,9 @@ set wr_singlescale
 set wr_vecnames
 
 * check the starting point, then step
+* Go straight to source stepping, because gmin stepping fails on this circuit
+* at some crossings and leaves a transient operating point off its target.
+option gminsteps=0
 op
 if abs(v(out_economy) - 0.5) gt 0.05 or abs(v(out_fast) - 0.5) gt 0.05
   echo "overshoot: operating point is off its target, no figures"

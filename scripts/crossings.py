@@ -153,7 +153,8 @@ def document(sections, crossings, revision):
         f"simulated from their schematics. They were written by `make crossings` at commit {revision}. "
         "A bold figure misses its row's limit, and a dash marks a crossing where the row's bench gave no "
         "figure, because it failed there (its run log under build/crossings names why). The mismatch rows "
-        "(offset and yield) and the rows that run at the typical corner alone are left out.",
+        "(offset and yield), the rows that run at the typical corner alone and the rows of benches that do "
+        "not run at the crossings are left out.",
         "",
         crossing_table(crossings),
         "",
@@ -207,7 +208,7 @@ def main(argv):
             values_path, ok = run(scratch, benches, names, os.path.join(options.out, title), options.jobs)
             held = held and ok
             rows = [row for row in results_table.read_rows(scratch)
-                    if "samples" not in row and row.get("corners") != ["tt"]]
+                    if "samples" not in row and row.get("corners") != ["tt"] and row["figure"].split(".")[0] in benches]
             values = [value for value in results_table.read_values(values_path, names)
                       if any(value[0] == row["name"] for row in rows)]
             sections.append(section(title, config, rows, values, CROSSINGS, results_table.drawn_benches(scratch)))

@@ -461,3 +461,18 @@ Fix: the planted fault is a slip that every corner shows, the last-mirror
 upper devices written 15 µm long instead of 1.5 µm, which brings the last
 mirror's pole down to one to three times the crossover at 1 nF and fails
 `pm_fast` (49.3°, 53.3° and 46.0° at tt, slow and fast on a patched copy).
+
+## The overshoot bench lost its operating point at a crossing
+
+Seen: at the slow_high crossing (ss, −20 C, 1.32 V, wcs) the `overshoot`
+bench of balnest stopped with "operating point is off its target" (`make
+crossings` at commit 9e0f457), after gmin stepping and then source stepping
+had failed and ngspice had fallen back to a transient operating point.
+
+Cause: the self-biased reference has a second, zero-current state, which a
+transient operating point can reach. The bench's own check caught it, so no
+wrong figure was printed.
+
+Fix: the bench goes straight to source stepping (`option gminsteps=0`), as
+the yield, offset and variant benches do. It then converges at slow_high and
+at the three sign-off corners with the same overshoot figures.
