@@ -10,24 +10,12 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import complex_columns, write_table  # noqa: E402
 
 GAIN = 99.0
 POLE1 = 1e3
 POLE2 = {"economy": 2e6, "fast": 8e6}
 NESTED = ("first", "second", "third")
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-
-def complex_columns(name, values):
-    return {f"real({name})": values.real, f"imag({name})": values.imag}
 
 
 def loop_gain(freq, name):
