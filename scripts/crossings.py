@@ -94,10 +94,14 @@ def configuration_text(crossings, config=CONFIG, block_benches=BLOCK_BENCHES):
 
 
 def commit():
+    """HEAD, marked where a tracked file that a simulation can read differs from it; doc/ holds only outputs."""
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
         raise TableError("git rev-parse failed, so the table cannot name its commit")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           capture_output=True, text=True)
+    if dirty.returncode != 0:
+        raise TableError("git status failed, so the table cannot tell whether its commit is clean")
     return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
@@ -178,8 +182,10 @@ def read_switching(values_path, config, corners=SWITCHING_CORNERS):
     return figures
 
 
-def run(config, benches, corners, out, jobs):
+def run(config, benches, corners, out, jobs, reuse=False):
     """signoff sim of some benches at some corners; the values it leaves, and whether every row held."""
+    if reuse:
+        return os.path.join(out, "spec", "values.csv"), True
     print(f"crossings.py: running {len(benches)} benches of {config} at {len(corners)} corners", flush=True)
     result = subprocess.run(["signoff", "sim", config, *benches, "--corner", ",".join(corners),
                              "--samples", "0", "-j", str(jobs), "--out", out])
@@ -189,23 +195,42 @@ def run(config, benches, corners, out, jobs):
     return os.path.join(out, "spec", "values.csv"), result.returncode == 0
 
 
+def run_commit(out, reuse):
+    """The commit that the runs in out were made at: recorded now, or read back with reuse."""
+    path = os.path.join(out, "commit.txt")
+    if reuse:
+        if not os.path.isfile(path):
+            raise TableError(f"{path}: no record of the runs' commit (has `make crossings` run?)")
+        with open(path) as handle:
+            revision = handle.read().strip()
+        if not revision:
+            raise TableError(f"{path}: empty")
+        return revision
+    revision = commit()
+    with open(path, "w") as handle:
+        handle.write(revision + "\n")
+    return revision
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--reuse", action="store_true", help="write the table from the runs already in --out")
     options = parser.parse_args(argv[1:])
     names = tuple(corner["name"] for corner in CROSSINGS)
     held = True
 
     try:
         os.makedirs(options.out, exist_ok=True)
+        revision = run_commit(options.out, options.reuse)
         sections = []
         for title, config, benches, block_benches in (("balnest", CONFIG, BENCHES, BLOCK_BENCHES),
                                                       ("balnest_heavy", HEAVY_CONFIG, HEAVY_BENCHES, "")):
             scratch = os.path.join(options.out, f"{title}.toml")
             with open(scratch, "w") as handle:
                 handle.write(configuration_text(CROSSINGS, config, block_benches))
-            values_path, ok = run(scratch, benches, names, os.path.join(options.out, title), options.jobs)
+            values_path, ok = run(scratch, benches, names, os.path.join(options.out, title), options.jobs, options.reuse)
             held = held and ok
             rows = [row for row in results_table.read_rows(scratch)
                     if "samples" not in row and row.get("corners") != ["tt"] and row["figure"].split(".")[0] in benches]
@@ -217,11 +242,11 @@ def main(argv):
         for config in (CONFIG, HEAVY_CONFIG):
             title = os.path.splitext(os.path.basename(config))[0]
             values_path, ok = run(config, [SWITCHING_BENCH], SWITCHING_CORNERS,
-                                  os.path.join(options.out, f"{title}_switching"), options.jobs)
+                                  os.path.join(options.out, f"{title}_switching"), options.jobs, options.reuse)
             held = held and ok
             switching.update(read_switching(values_path, config))
         sections.append(switching_section(switching))
-        text = document(sections, CROSSINGS, commit())
+        text = document(sections, CROSSINGS, revision)
     except TableError as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1

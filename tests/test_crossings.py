@@ -111,3 +111,15 @@ def test_switching_values_without_a_load_or_a_figure_fail(tmp_path):
         crossings.read_switching(write_values(tmp_path, ["function_typical,slow,5.6,mV,schematic"]), "x.toml")
     with pytest.raises(TableError, match="no function_typical figures"):
         crossings.read_switching(write_values(tmp_path, ["gain,slow,45,dB,schematic"]), "x.toml")
+
+
+def test_a_reused_run_names_the_commit_it_was_made_at(tmp_path):
+    with pytest.raises(TableError, match="no record of the runs' commit"):
+        crossings.run_commit(str(tmp_path), reuse=True)
+    with open(os.path.join(tmp_path, "commit.txt"), "w") as handle:
+        handle.write("83a38f3\n")
+    assert crossings.run_commit(str(tmp_path), reuse=True) == "83a38f3"
+    with open(os.path.join(tmp_path, "commit.txt"), "w") as handle:
+        handle.write("\n")
+    with pytest.raises(TableError, match="empty"):
+        crossings.run_commit(str(tmp_path), reuse=True)
