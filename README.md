@@ -33,64 +33,108 @@ the table again from the last run.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| gain_fast | ≥ 40 dB | 43.75 | 44.33 | 42.82 | extracted core |
-| gain_economy | ≥ 40 dB | 47.84 | 48.15 | 44.93 | extracted core |
-| pm_fast | ≥ 60 deg | 75.25 | 76.2 | 74.74 | extracted core |
-| pm_economy | ≥ 60 deg | 74.45 | 76.18 | 76.39 | extracted core |
-| divider_pole_fast | ≥ 5 | 11.93 | 11.21 | 13.65 | extracted core |
-| divider_pole_economy | ≥ 5 | 7.681 | 8.265 | 8.923 | extracted core |
-| settle_fast | ≤ 60 us | 12.39 | 19.84 | 8.113 | extracted core |
-| settle_economy | ≤ 600 us | 79.99 | 141.4 | 48.44 | extracted core |
-| accuracy_fast | ≤ 20 mV | 6.179 | 5.593 | 7.469 | extracted core |
-| accuracy_economy | ≤ 20 mV | 2.954 | 2.716 | 4.953 | extracted core |
-| offset_fast | ≤ 4 mV | 1.87 | 1.87 | 1.868 | extracted core |
-| offset_economy | ≤ 4 mV | 1.096 | 1.109 | 1.09 | extracted core |
+| gain_fast | ≥ 40 dB | 43.74 | 44.33 | 42.82 | extracted core |
+| gain_economy | ≥ 40 dB | 47.76 | 48.06 | 44.76 | extracted core |
+| pm_fast | ≥ 60 deg | 75.26 | 76.17 | 74.83 | extracted core |
+| pm_economy | ≥ 60 deg | 74.86 | 76.52 | 76.91 | extracted core |
+| divider_pole_fast | ≥ 5 | 11.96 | 11.24 | 13.72 | extracted core |
+| divider_pole_economy | ≥ 5 | 8.045 | 8.63 | 9.402 | extracted core |
+| settle_fast | ≤ 60 us | 12.58 | 19.89 | 8.1 | extracted core |
+| settle_economy | ≤ 600 us | 83.98 | 148.1 | 51.02 | extracted core |
+| accuracy_fast | ≤ 20 mV | 6.187 | 5.601 | 7.477 | extracted core |
+| accuracy_economy | ≤ 20 mV | 2.921 | 2.794 | 4.991 | extracted core |
+| offset_fast | ≤ 4 mV | 2.142 | 2.142 | 2.139 | extracted core |
+| offset_economy | ≤ 4 mV | 1.235 | 1.231 | 1.236 | extracted core |
 | mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
-| supply_economy | ≤ 9 uA | 6.408 | — | — | extracted core |
-| supply_fast | ≤ 66 uA | 55.12 | — | — | extracted core |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | schematic |
-| function | ≤ 20 mV | 2.655 | 3.368 | 3.585 | extracted core |
-| function_typical | ≤ 20 mV | 5.107 | — | — | extracted core |
-| model_settling | ≤ 15 % | 2.488 | 2.874 | 3.373 | model |
-| gain_economy_typical (stretch) | ≥ 50 dB | 47.84 | — | — | extracted core |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 102.7 | 96.97 | 110.7 | extracted core |
-| tail_ratio | 9 to 11 | 9.883 | 9.903 | 9.388 | schematic |
-| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | schematic |
-| start_idle | ≤ 1 nA | 0.0003163 | 9.469e-08 | 0.1928 | schematic |
-| start_release | ≥ 1 | — | 1 | — | schematic |
-| overshoot_fast | ≤ 8.8 % | 1.217e-06 | 1.721e-06 | 0.013 | extracted core |
-| overshoot_economy | ≤ 8.8 % | 7.667e-06 | 1.169e-05 | 1.013e-05 | extracted core |
-| divider_pole_fast_ends | ≥ 5 | 11.64 | 10.77 | 13.51 | extracted core |
-| divider_pole_economy_ends | ≥ 5 | 7.492 | 7.964 | 8.788 | extracted core |
-| gain_fast_ends | ≥ 40 dB | 40.95 | 41.98 | 39.02 | extracted core |
-| gain_economy_ends | ≥ 40 dB | 44.68 | 45.54 | 41.09 | extracted core |
-| headroom_m9_fast | ≥ 30 mV | 74.33 | 99.15 | 33.6 | extracted core |
-| headroom_m10_fast | ≥ 30 mV | 111.3 | 150.3 | 49.61 | extracted core |
-| headroom_tail_fast | ≥ 30 mV | 80.54 | 74.94 | 60.52 | extracted core |
-| headroom_m9_economy | ≥ 30 mV | 92.77 | 109.7 | 70.57 | extracted core |
-| headroom_m10_economy | ≥ 30 mV | 166.8 | 188.2 | 134.3 | extracted core |
-| headroom_tail_economy | ≥ 30 mV | 200.2 | 163.7 | 230.8 | extracted core |
+| supply_economy | ≤ 9 uA | 6.119 | — | — | extracted core |
+| supply_fast | ≤ 66 uA | 54.87 | — | — | extracted core |
+| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | extracted core |
+| function | ≤ 20 mV | 2.662 | 3.375 | 3.584 | extracted core |
+| function_typical | ≤ 20 mV | 5.116 | — | — | extracted core |
+| model_settling | ≤ 15 % | 2.18 | 2.537 | 3.02 | model |
+| gain_economy_typical (stretch) | ≥ 50 dB | 47.76 | — | — | extracted core |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 103.5 | 97.95 | 111.2 | extracted core |
+| tail_ratio | 9 to 11 | 10.29 | 10.15 | 9.798 | extracted core |
+| tail_ratio_mismatch | 9 to 11 | 10.6 | 10.52 | 9.612 | extracted core |
+| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | extracted core |
+| start_idle | ≤ 1 nA | 0.0003163 | 9.47e-08 | 0.1928 | extracted core |
+| start_release | ≥ 1 | — | 1 | — | extracted core |
+| overshoot_fast | ≤ 8.8 % | 9.125e-07 | 1.215e-06 | 0.01077 | extracted core |
+| overshoot_economy | ≤ 8.8 % | 5.75e-06 | 7.863e-06 | 6.989e-06 | extracted core |
+| divider_pole_fast_ends | ≥ 5 | 11.68 | 10.8 | 13.58 | extracted core |
+| divider_pole_economy_ends | ≥ 5 | 7.847 | 8.316 | 9.26 | extracted core |
+| gain_fast_ends | ≥ 40 dB | 40.94 | 41.98 | 39.02 | extracted core |
+| gain_economy_ends | ≥ 40 dB | 44.62 | 45.46 | 40.94 | extracted core |
+| headroom_m9_fast | ≥ 30 mV | 74.4 | 99.19 | 33.74 | extracted core |
+| headroom_m10_fast | ≥ 30 mV | 111.5 | 150.4 | 49.9 | extracted core |
+| headroom_tail_fast | ≥ 30 mV | 80.9 | 75.19 | 61.05 | extracted core |
+| headroom_m9_economy | ≥ 30 mV | 92.87 | 109.7 | 70.88 | extracted core |
+| headroom_m10_economy | ≥ 30 mV | 167.4 | 188.6 | 135.2 | extracted core |
+| headroom_tail_economy | ≥ 30 mV | 201.9 | 165 | 233.2 | extracted core |
 
 <!-- end of results -->
 
-The table comes from `.ci/run` of commit 349f808 in a fresh clone. Its
+The table comes from `.ci/run` of commit db59975 in a fresh clone. Its
 `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: the one failing
 item, the project's own `gain_fast_ends` (39.0 dB at the fast corner with VDD
 at 1.08 V, recorded as out of reach), is listed in `signoff/pending`, as is
 the unmet stretch row `gain_economy_typical`. That is not a sign-off. The
-model row `model_settling` is met at every corner (2.5% at tt, 2.9% at slow,
-3.4% at fast). The same run's `signoff run signoff/ncm_amplifier.toml` ended in
+model row `model_settling` is met at every corner (2.2% at tt, 2.5% at slow,
+3.0% at fast). The same run's `signoff run signoff/ncm_amplifier.toml` ended in
 `SIGNOFF PASS` for the drawn core alone (DRC, LVS, the core's gain rows and
 the planted layout fault). Every row at the crossings of the specification's
 ranges, outside CI, is in `doc/crossings.md`.
 
 ### balnest_heavy
 
-Every row of `signoff/balnest_heavy.toml` in the same form. The amplifier of
-the variant is not drawn yet, so every row comes from the schematic, with
-estimated wire loads on its nets.
+Every row of `signoff/balnest_heavy.toml` in the same form, from the same
+`.ci/run` of commit db59975, whose `signoff run signoff/balnest_heavy.toml`
+ended in `SIGNOFF PASS`. The amplifier of the variant is not drawn yet, so
+every row comes from its schematic, with estimated wire loads on its nets, and
+the drawn core stays open in `signoff/pending` (`ncm4_core_layout`).
 
 <!-- heavy results: generated by scripts/results_table.py from the last sign-off run; do not edit -->
+
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| pm_fast | ≥ 60 deg | 81.33 | 81.93 | 80.35 | schematic |
+| pm_economy | ≥ 60 deg | 82.13 | 82.49 | 84.61 | schematic |
+| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | schematic |
+| function | ≤ 20 mV | 1.073 | 1.312 | 1.638 | schematic |
+| function_typical | ≤ 20 mV | 1.815 | — | — | schematic |
+| model_settling | ≤ 15 % | 9.213 | 9.918 | 10.19 | model |
+| gain_fast | ≥ 40 dB | 54.72 | 56.81 | 51.06 | schematic |
+| gain_economy | ≥ 40 dB | 58.49 | 60.05 | 52.14 | schematic |
+| divider_pole_fast | ≥ 5 | 18.12 | 18.6 | 17.84 | schematic |
+| divider_pole_economy | ≥ 5 | 15.93 | 17.34 | 19.87 | schematic |
+| gain_fast_ends | ≥ 40 dB | 52.05 | 56.06 | 46.79 | schematic |
+| gain_economy_ends | ≥ 40 dB | 55.82 | 59.23 | 47.57 | schematic |
+| mirror_pole_nested_fast | ≥ 12 | 33.49 | 41.53 | 26.03 | schematic |
+| mirror_pole_last_fast | ≥ 10 | 19.53 | 19.39 | 18.28 | schematic |
+| mirror_pole_output_fast | ≥ 10 | 79.14 | 85.27 | 74.59 | schematic |
+| mirror_pole_nested_economy | ≥ 12 | 66.16 | 80.31 | 63.88 | schematic |
+| mirror_pole_last_economy | ≥ 10 | 17.02 | 16.1 | 28.24 | schematic |
+| mirror_pole_output_economy | ≥ 10 | 146.7 | 154.1 | 195.2 | schematic |
+| settle_fast | ≤ 120 us | 52.25 | 87.73 | 30.12 | schematic |
+| settle_economy | ≤ 1200 us | 448.2 | 793.7 | 255.1 | schematic |
+| overshoot_fast | ≤ 8.8 % | 1.104e-06 | 2.909e-06 | 1.812e-06 | schematic |
+| overshoot_economy | ≤ 8.8 % | 8.02e-06 | 3.507e-06 | 4.726e-06 | schematic |
+| accuracy_fast | ≤ 20 mV | 2.087 | 1.93 | 2.492 | schematic |
+| accuracy_economy | ≤ 20 mV | 1.207 | 1.264 | 1.977 | schematic |
+| headroom_out_fast | ≥ 30 mV | 48.37 | 49.43 | 36.31 | schematic |
+| headroom_pout_fast | ≥ 30 mV | 147 | 176.4 | 98.59 | schematic |
+| headroom_tail_fast | ≥ 30 mV | 117.4 | 104.3 | 109.2 | schematic |
+| headroom_out_economy | ≥ 30 mV | 53.39 | 51.52 | 45.39 | schematic |
+| headroom_pout_economy | ≥ 30 mV | 175 | 193.1 | 148.8 | schematic |
+| headroom_tail_economy | ≥ 30 mV | 227.3 | 187 | 263.2 | schematic |
+| offset_fast | ≤ 4 mV | 1.803 | 1.808 | 1.782 | schematic |
+| offset_economy | ≤ 4 mV | 0.7938 | 0.8133 | 0.7906 | schematic |
+| mirror_yield | ≥ 0.98 | — | 1 | — | schematic |
+| supply_economy | ≤ 9 uA | 5.777 | — | — | schematic |
+| supply_fast | ≤ 66 uA | 55.36 | — | — | schematic |
+| gain_economy_typical (stretch) | ≥ 50 dB | 58.49 | — | — | schematic |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 61.05 | 61.45 | 60.68 | schematic |
+| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | schematic |
 
 <!-- end of heavy results -->
 
