@@ -320,8 +320,8 @@ def supply_table(at_corners, over_temperature, commit):
         cells = [f"{at_corners[(name, corner)]:.3g} µA" for corner in CORNERS]
         cells += [f"{over_temperature[(name, 1.2, temperature)]:.3g} µA" for temperature in TEMPERATURES]
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
-    corners_command = " ".join(["signoff sim", CONFIG, *TABLE_SIMULATIONS["supply_corners"][0:1],
-                                *TABLE_SIMULATIONS["supply_corners"][1]])
+    bench, options = TABLE_SIMULATIONS["supply_corners"]
+    corners_command = " ".join(["signoff sim", CONFIG, bench, *options])
     sweep_command = " ".join(["signoff sim", CONFIG, "supply", *SIMULATIONS["supply"]])
     note = (f"The corner figures are from `{corners_command}` and the temperature figures from "
             f"`{sweep_command}`, both run by `make datasheet-data` at commit {commit}, OUT at 0.6 V. "
