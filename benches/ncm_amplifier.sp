@@ -98,8 +98,14 @@ let cinn_ff = cinn*1e15
 set cinn_ff = $&cinn_ff
 
 * Estimate the last-mirror and output-mirror poles from their diodes
-let cgate8 = @n.x1.xm8_l1.nsg13_lv_nmos[cgg] + 4*@n.x1.xm9_l1.nsg13_lv_nmos[cgg]
-let pole_m8 = @n.x1.xm8_l1.nsg13_lv_nmos[gm]/(2*pi*cgate8)/1e6
+* The stacked M8 diode conducts the lower half's gm plus its gds times the
+* foot voltage, which the upper half sets from the gate.
+let gm_upper = @n.x1.xm8_l1.nsg13_lv_nmos[gm] + @n.x1.xm8_l1.nsg13_lv_nmos[gds]
+let foot_share = (gm_upper - @n.x1.xm8s_l1.nsg13_lv_nmos[gm])/(gm_upper + @n.x1.xm8_l1.nsg13_lv_nmos[gmb] + @n.x1.xm8s_l1.nsg13_lv_nmos[gds])
+let gm_m8 = @n.x1.xm8s_l1.nsg13_lv_nmos[gm] + @n.x1.xm8s_l1.nsg13_lv_nmos[gds]*foot_share
+let cgate8 = @n.x1.xm8_l1.nsg13_lv_nmos[cgg] + @n.x1.xm8s_l1.nsg13_lv_nmos[cgg]
+let cgate8 = cgate8 + 4*(@n.x1.xm9_l1.nsg13_lv_nmos[cgg] + @n.x1.xm9s_l1.nsg13_lv_nmos[cgg])
+let pole_m8 = gm_m8/(2*pi*cgate8)/1e6
 let cgate10 = 8*@n.x1.xm10_d1.nsg13_lv_pmos[cgg]
 let pole_m10 = 4*@n.x1.xm10_d1.nsg13_lv_pmos[gm]/(2*pi*cgate10)/1e6
 set pole_m8 = $&pole_m8

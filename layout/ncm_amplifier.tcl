@@ -5,9 +5,11 @@ array set family {
     tail  {pmos 8 2 1}
     input {pmos 4 0.6 1}
     m10   {pmos 8 3 1}
-    m47   {nmos 4 4 1}
-    m8    {nmos 8 3 1}
-    m9    {nmos 8 3 1}
+    m47   {nmos 8 2 1}
+    m8s   {nmos 16 0.5 1}
+    m8    {nmos 16 1.5 1}
+    m9s   {nmos 16 0.5 1}
+    m9    {nmos 16 1.5 1}
 }
 
 # Units: name prefix, count, family, drain, gate, source
@@ -24,14 +26,18 @@ set groups {
     xm5_l   1 m47   gate6_l gate4_l VSS
     xm6_l   1 m47   gate6_l gate6_l VSS
     xm7_l   2 m47   gate8_l gate6_l VSS
-    xm8_l   1 m8    gate8_l gate8_l VSS
-    xm9_l   4 m9    gate10  gate8_l VSS
+    xm8s_l  1 m8s   foot8_l gate8_l VSS
+    xm8_l   1 m8    gate8_l gate8_l foot8_l
+    xm9s_l  4 m9s   foot9_l gate8_l VSS
+    xm9_l   4 m9    gate10  gate8_l foot9_l
     xm4_r   2 m47   gate4_r gate4_r VSS
     xm5_r   1 m47   gate6_r gate4_r VSS
     xm6_r   1 m47   gate6_r gate6_r VSS
     xm7_r   2 m47   gate8_r gate6_r VSS
-    xm8_r   1 m8    gate8_r gate8_r VSS
-    xm9_r   4 m9    OUT     gate8_r VSS
+    xm8s_r  1 m8s   foot8_r gate8_r VSS
+    xm8_r   1 m8    gate8_r gate8_r foot8_r
+    xm9s_r  4 m9s   foot9_r gate8_r VSS
+    xm9_r   4 m9    OUT     gate8_r foot9_r
     xm10_d  4 m10   gate10  gate10  VDD
     xm10_o  4 m10   OUT     gate10  VDD
 }
@@ -46,19 +52,20 @@ set rows {
     pmos south {dummy:input xm1_r2 xm2_r2 xm3_r2 xm3_r3 xm3_l3 xm2_l2 xm1_l2 dummy:input}
     pmos south {dummy:tail  xtail_r4 xtail_l5 xtail_r5 xtail_l6 xtail_r6 xtail_l7 xtail_r7 dummy:tail}
     pmos south {dummy:m10   xm10_d1 xm10_o1 xm10_o2 xm10_d2 xm10_d3 xm10_o3 xm10_o4 xm10_d4 dummy:m10}
-    nmos north {dummy:m9    xm9_l1 xm9_l2 xm8_l1 xm9_l3 xm9_l4 xm9_r1 xm9_r2 xm8_r1 xm9_r3 xm9_r4 dummy:m9}
+    nmos north {dummy:m9    xm9s_l1 xm9_l1 xm9s_l2 xm9_l2 xm8s_l1 xm8_l1 xm9s_l3 xm9_l3 xm9s_l4 xm9_l4
+                xm9s_r1 xm9_r1 xm9s_r2 xm9_r2 xm8s_r1 xm8_r1 xm9s_r3 xm9_r3 xm9s_r4 xm9_r4 dummy:m9}
     nmos south {dummy:m47   xm7_l1 xm6_l1 xm7_l2 xm7_r1 xm6_r1 xm7_r2 dummy:m47}
     nmos north {dummy:m47   xm4_l1 xm5_l1 xm4_l2 xm4_r1 xm5_r1 xm4_r2 dummy:m47}
 }
 
 # Vertical Metal4 trunks: left of the array, right of it, or at its centre
-set left_trunks {tail_l gate4_l gate6_l gate8_l VBT}
-set right_trunks {tail_r gate4_r gate6_r gate8_r gate10 OUT}
+set left_trunks {tail_l gate4_l gate6_l gate8_l foot8_l foot9_l VBT}
+set right_trunks {tail_r gate4_r gate6_r gate8_r foot8_r foot9_r gate10 OUT}
 set centre_trunks {INN -1.2 INP 1.2}
 set ports {VDD VSS INP INN OUT VBT}
 
 # Track order inside a channel
-set net_order {VDD VSS VBT tail_l tail_r INN INP gate4_l gate4_r gate6_l gate6_r gate8_l gate8_r gate10 OUT}
+set net_order {VDD VSS VBT tail_l tail_r INN INP gate4_l gate4_r gate6_l gate6_r gate8_l gate8_r foot8_l foot8_r foot9_l foot9_r gate10 OUT}
 
 # Pitches and clearances in um
 set unit_gap 0.6
@@ -71,8 +78,9 @@ set tap_clear 1.2
 set region_gap 2.0
 
 # Rows with a tie strip in the channel above them, which keeps every PMOS
-# diffusion within 20 um of a well tie (LU.a)
-set tie_rows {1 3}
+# diffusion within 20 um of a well tie (LU.a) and every NMOS diffusion within
+# 20 um of a substrate tie (LU.b)
+set tie_rows {1 3 6}
 
 # Switch to internal units, which the kit's via procedures expect
 # Every coordinate below is given with its um suffix.
@@ -381,6 +389,12 @@ foreach net [array names track] {
     if {$net != "VDD" && $net != "VSS"} {
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+
+        # Stretch a trunk that serves one track to the Metal4 minimum area
+        if {$y2 - $y1 < 0.6} {
+            set y1 [expr {$y1 - 0.1}]
+            set y2 [expr {$y2 + 0.1}]
+        }
         rect m4 [expr {$x0 - $trunk_width / 2.0}] $y1 [expr {$x0 + $trunk_width / 2.0}] $y2
         set trunk_box($net) [list [expr {$x0 - $trunk_width / 2.0}] $y1 [expr {$x0 + $trunk_width / 2.0}] $y2]
     }
