@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings attempts datasheet-data datasheet model-records clean
+.PHONY: setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records clean
 
 # install the Python packages into a local environment
 setup:
@@ -64,10 +64,6 @@ results:
 # every row at the crossings of the specification's ranges, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
-
-# the recorded output-stage attempts on the fast-range gain at the output ends
-attempts:
-	$(PYTHON) scripts/gain_attempts.py
 
 # the datasheet's plot simulations, one ngspice at a time, outside CI
 datasheet-data: layout

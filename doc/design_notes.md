@@ -137,12 +137,13 @@ Fix: M8, M9 and M10 units of 8 µm by 3 µm (W/L 2.7). At the fast_low crossing
 the margins read 33.6 mV (M9), 49.5 mV (M10) and 60.4 mV (tails). The last
 mirror pole stays at 13 MHz against a crossover of 1.1 MHz.
 
-Still missed: the fast-range gain at OUT = 0.2 V with VDD at 1.08 V at the
-fast corner reads 39.0 dB against the project's own bar of 40 dB
-(`gain_fast_ends`). The first cut and three attempts, the attempts recorded
-by `scripts/gain_attempts.py` (`make attempts`) in `signoff/attempts/` with
-the design's input units, each a `loop` run at the fast corner with VDD at
-1.08 V and the core's own bench for the margin and the pole:
+Still missed with these single units: the fast-range gain at OUT = 0.2 V with
+VDD at 1.08 V at the fast corner read 39.0 dB against the project's own bar
+of 40 dB (`gain_fast_ends`). The first cut and three attempts, each a `loop`
+run at the fast corner with VDD at 1.08 V and the core's own bench for the
+margin and the pole, with the design's input units at the time, are below.
+The stacked M8 and M9 units of the note "The stacked output units" later met
+the row, so the script and records of these attempts were removed.
 
 | Attempt | M8/M9 unit | M10 unit | Gain at OUT = 0.2 V | Gain at OUT = 0.8 V | M9 margin | Last mirror pole |
 |---|---|---|---|---|---|---|
@@ -287,8 +288,9 @@ the core drawn and extracted; the third ran `loop` at tt, slow and fast
    M8 current at a high OUT, and the stacked units mirror closer to four; the
    economy supply current at tt falls from 6.41 µA to 5.84 µA with them, and
    the slew current falls with it. `offset_fast` follows the W/L of M4 to M7:
-   attempt 2, with them back at W/L 1, reads 1.931 mV. The patch is kept in
-   doc/attempts/stacked_output_units.patch.
+   attempt 2, with them back at W/L 1, reads 1.931 mV. Its patch stays in
+   the project's history and was later adopted (see "The stacked output
+   units").
 2. The same stack with M4 to M7 left at 4 µm by 4 µm, to keep the offset. The
    offsets still rise, and at the fast corner `gain_fast` and `gain_fast_ends`
    fall below the design's, with the M10 headroom at OUT = 0.8 V down from
@@ -298,9 +300,10 @@ the core drawn and extracted; the third ran `loop` at tt, slow and fast
    `divider_pole_economy` falls to 4.58 at tt and 4.92 at slow, under its limit
    of 5, and `pm_economy` to 69.0° at tt.
 
-Outcome: the design keeps its units. The stretch is reachable (attempt 1) only
-by spending margin on the offset, noise and settling rows, so it stays in
-signoff/pending as unmet with 47.84 dB.
+Outcome at the time: the design kept its units, and the stretch stayed in
+signoff/pending as unmet with 47.84 dB. The margins that attempt 1 gives up
+are a few percent of rows with large margins, so it was adopted later (see
+"The stacked output units").
 
 ## The tail ratio left its band under mismatch
 
@@ -476,3 +479,26 @@ wrong figure was printed.
 Fix: the bench goes straight to source stepping (`option gminsteps=0`), as
 the yield, offset and variant benches do. It then converges at slow_high and
 at the three sign-off corners with the same overshoot figures.
+
+## The stacked output units
+
+Seen: `gain_fast_ends` read 39.0 dB at the fast corner with VDD at 1.08 V,
+and the economy gain stretch 47.8 dB at tt, with single 8 µm by 3 µm M8 and
+M9 units (see the notes on the output stage and the gain stretch above).
+
+Cause: at OUT = 0.2 V the four right M9 units set the output resistance, and
+a single unit of this kit gains little output resistance from length.
+
+Fix: every M8 and M9 unit is a stack of a 16 µm by 0.5 µm lower device and a
+16 µm by 1.5 µm upper device, and the M4 to M7 units are 8 µm by 2 µm, so M7
+keeps its headroom under the stacked M8, whose W/L of 8 sets a lower gate
+voltage. The core is drawn again with the stacks in its M8/M9 row. With the
+core extracted, one `loop` run a corner reads `gain_fast_ends` 43.5 dB (tt)
+and 40.2 dB (fast), and `gain_economy_typical` 51.4 dB at tt. The last mirror
+pole over the crossover at 0.1 nF (the core's own bench,
+benches/ncm_amplifier.sp, at tt, slow and fast) is at least 19.2 (fast range,
+fast corner), against the plan's 8. `mirror_yield` holds 100 of 100 samples
+at the slow corner, with the smallest diode ratio at 0.41 of a unit current
+against the bound of 0.2 (`signoff sim signoff/balnest.toml yield --corner
+slow --samples 100`). The model's settling error at the slow corner moved
+from 2.5% to 4.1% (one `model` run).
