@@ -10,6 +10,7 @@ Each table replaces the text between its two marker lines in README.md.
 
 import csv
 import os
+import re
 import sys
 import tomllib
 
@@ -26,7 +27,8 @@ TABLES = (
     ("signoff/balnest_heavy.toml", "build/signoff/balnest_heavy/spec/values.csv", HEAVY_BEGIN, HEAVY_END),
 )
 CORNERS = ("tt", "slow", "fast")
-CORE = "ncm_amplifier"
+# Top levels and the drawn core that each holds
+TOPS = {"balnest": "ncm_amplifier", "balnest_heavy": "ncm4_amplifier"}
 MODEL = "model/model_bench.py"
 
 
@@ -62,10 +64,16 @@ def read_rows(config):
 
 
 def drawn_benches(config):
-    """Names of the benches that simulate the drawn core, where the configuration gives it a layout."""
+    """Names of the benches that simulate a drawn core, where the configuration gives it a layout.
+
+    A deck holds a core when it names the core or a top level that holds it, outside comments.
+    """
     found = read_config(config)
-    if not any(cell.get("name") == CORE and cell.get("layout") for cell in found["cell"]):
+    drawn = {cell.get("name") for cell in found["cell"] if cell.get("layout")}
+    holders = drawn | {top for top, core in TOPS.items() if core in drawn}
+    if not holders:
         return set()
+    pattern = re.compile(r"\b(" + "|".join(sorted(map(re.escape, holders))) + r")\b")
     names = set()
     for bench in found["bench"]:
         deck = bench.get("deck")
@@ -74,8 +82,8 @@ def drawn_benches(config):
         if not os.path.isfile(deck):
             raise TableError(f"{config}: bench {bench.get('name')} names a missing deck {deck}")
         with open(deck) as handle:
-            text = handle.read()
-        if CORE in text or "balnest.sp" in text:
+            text = "\n".join(line for line in handle if not line.lstrip().startswith("*"))
+        if pattern.search(text):
             names.add(bench["name"])
     return names
 

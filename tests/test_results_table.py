@@ -111,6 +111,33 @@ def test_drawn_benches_need_the_core_and_its_layout(tmp_path, monkeypatch, with_
     assert results_table.drawn_benches("config.toml") == expected
 
 
+def write_heavy_project(folder, drawn_cell):
+    os.makedirs(os.path.join(folder, "benches"))
+    decks = {
+        "whole": "* whole\nx1 vdd 0 in out range balnest_heavy\n",
+        "core": "* core\nx1 vdd 0 inp inn out vbt ncm4_amplifier\n",
+        "reference": "* reference of balnest_heavy\nx1 vdd 0 vbn beta_multiplier\n",
+    }
+    text = f'[[cell]]\nname = "{drawn_cell}"\nlayout = "build/gds/{drawn_cell}.gds"\n'
+    for name, body in decks.items():
+        with open(os.path.join(folder, "benches", f"{name}.sp"), "w") as handle:
+            handle.write(body)
+        text += f'[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n'
+    with open(os.path.join(folder, "config.toml"), "w") as handle:
+        handle.write(text)
+
+
+@pytest.mark.parametrize("drawn_cell, expected", [
+    ("ncm4_amplifier", {"whole", "core"}),
+    ("ncm_amplifier", set()),
+    ("feedback_divider", set()),
+])
+def test_the_heavy_top_level_holds_the_four_step_core(tmp_path, monkeypatch, drawn_cell, expected):
+    write_heavy_project(tmp_path, drawn_cell)
+    monkeypatch.chdir(tmp_path)
+    assert results_table.drawn_benches("config.toml") == expected
+
+
 def test_a_row_on_the_drawn_core_says_so(tmp_path):
     path = write_values(tmp_path, ["gain,tt,45,dB,schematic", "settle,tt,20,us,schematic"])
     rows = [{"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"},
