@@ -23,7 +23,7 @@ def test_only_the_output_stage_units_change():
     assert len(before) == len(after)
     assert len(changed) == 18
     assert all(new.split()[0].startswith(("xm8_", "xm9_", "xm10_")) for _, new in changed)
-    assert "xm9_r1 OUT gate8_r VSS VSS sg13_lv_nmos w=8u l=4u" in after[[n.split()[0] if n.strip() else "" for n in after].index("xm9_r1")]
+    assert "xm9_r1 OUT gate8_r foot9_r VSS sg13_lv_nmos w=8u l=4u" in after[[n.split()[0] if n.strip() else "" for n in after].index("xm9_r1")]
     assert " w=6u l=3u " in next(line for line in after if line.startswith("xm10_o1 "))
 
 
