@@ -75,7 +75,9 @@ proc via3_at {x y} {
 # Geometry of one unit, centred on its gate
 # The numbers follow the kit's generator: contact centres sit l/2 + 0.19
 # from the gate, the finger pitch is l + 0.38 and the poly contact centre
-# sits w/2 + 0.22 beyond the diffusion.
+# sits w/2 + 0.22 beyond the diffusion. The generator's Metal2 over a
+# contact column stops where its last via1 fits, up to 0.4 um short of the
+# diffusion's end, so a stub starts 0.5 um inside the diffusion to meet it.
 proc unit_geometry {name} {
     global family
     lassign $family($name) type w l nf
@@ -88,7 +90,7 @@ proc unit_geometry {name} {
     dict create type $type w $finger_w l $l nf $nf contacts $contacts \
         width [expr {$nf * $pitch + 0.3}] \
         gate_x [expr {(0.5 - $nf / 2.0) * $pitch}] \
-        wire_end [expr {$finger_w / 2.0 - 0.03}] \
+        wire_end [expr {$finger_w / 2.0 - 0.5}] \
         gate_end [expr {$finger_w / 2.0 + 0.365}] \
         half_height [expr {$finger_w / 2.0 + 0.4}]
 }
