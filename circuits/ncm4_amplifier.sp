@@ -176,23 +176,4 @@ xpout10 OUT pgate VDD VDD sg13_lv_pmos w=6u l=2u $ PMOS mirror unit
 xpout11 OUT pgate VDD VDD sg13_lv_pmos w=6u l=2u $ PMOS mirror unit
 xpout12 OUT pgate VDD VDD sg13_lv_pmos w=6u l=2u $ PMOS mirror unit
 
-* Wire load estimates
-cw_tail_l tail_l VSS 6f $ thirteen tail drains and input sources
-cw_tail_r tail_r VSS 6f $ thirteen tail drains and input sources
-cw_first_l first_l VSS 2f $ two mirror gates and one input drain
-cw_first_r first_r VSS 2f $ two mirror gates and one input drain
-cw_second_l second_l VSS 3f $ four mirror gates and three input drains
-cw_second_r second_r VSS 3f $ four mirror gates and three input drains
-cw_third_l third_l VSS 4f $ six mirror gates and five input drains
-cw_third_r third_r VSS 4f $ six mirror gates and five input drains
-cw_last_l last_l VSS 8f $ gate line across thirteen output stacks
-cw_last_r last_r VSS 8f $ gate line across thirteen output stacks
-cw_diode_foot_l diode_foot_l VSS 1f $ inside the diode stack
-cw_diode_foot_r diode_foot_r VSS 1f $ inside the diode stack
-cw_out_foot_l out_foot_l VSS 6f $ joins twelve stacks
-cw_out_foot_r out_foot_r VSS 6f $ joins twelve stacks
-cw_pgate pgate VSS 8f $ gate line across the PMOS mirror
-cw_inn INN VSS 6f $ thirteen input gates, the FB side
-cw_inp INP VSS 6f $ thirteen input gates
-
 .ends ncm4_amplifier
