@@ -36,26 +36,30 @@ CORNER ?= tt
 sim: layout
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
 
-# the drawn amplifier core, build/gds/ncm_amplifier.gds
+# the drawn amplifier cores, build/gds/CORE.gds
+CORES := ncm_amplifier ncm4_amplifier
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 gds:
-	@rm -f build/gds/ncm_amplifier.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ncm_amplifier.tcl < /dev/null
-	@test -s build/gds/ncm_amplifier.gds
+	@for core in $(CORES); do \
+	  rm -f build/gds/$$core.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$core.tcl < /dev/null && test -s build/gds/$$core.gds || exit 1; \
+	done
 
-# its extraction, with the schematic's device names for the benches' probes
+# their extractions, with the schematic's device names for the benches' probes
 layout: gds
-	@rm -f build/extracted/ncm_amplifier.spice build/extracted/ncm_amplifier_named.spice
-	signoff extract signoff/ncm_amplifier.toml ncm_amplifier
-	$(PYTHON) scripts/name_devices.py build/extracted/ncm_amplifier.spice circuits/ncm_amplifier.sp build/extracted/ncm_amplifier_named.spice
+	@for core in $(CORES); do \
+	  rm -f build/extracted/$$core.spice build/extracted/$${core}_named.spice; \
+	  signoff extract signoff/$$core.toml $$core && \
+	  $(PYTHON) scripts/name_devices.py build/extracted/$$core.spice circuits/$$core.sp build/extracted/$${core}_named.spice || exit 1; \
+	done
 
-# LU.b tie distance and wide-metal spacing of the drawn core
+# LU.b tie distance and wide-metal spacing of the drawn cores
 rules: gds
-	$(PYTHON) scripts/layout_rules.py build/gds/ncm_amplifier.gds ncm_amplifier
+	@for core in $(CORES); do $(PYTHON) scripts/layout_rules.py build/gds/$$core.gds $$core || exit 1; done
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/ncm_amplifier.gds doc/ncm_amplifier_layout.png
+	@for core in $(CORES); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$core.gds doc/$${core}_layout.png || exit 1; done
 
 # the README's table of results, from the last signoff run
 results:
