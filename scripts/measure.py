@@ -187,44 +187,115 @@ def bench_loop(folder):
 
 
 MIRROR_NODES = ("first_l", "first_r", "second_l", "second_r", "third_l", "third_r", "last_l", "last_r", "output")
+MIRROR_NETS = {node: node for node in MIRROR_NODES} | {"output": "pgate"}
+CORE_CELL = "ncm4_amplifier"
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def read_poles(path):
-    """Rows of range, mirror node and pole in kHz, as the four-step loop deck writes them."""
+def read_mirror_nodes(path):
+    """Rows of range, mirror node, the diodes' gm in uS and the devices' capacitance in fF, as the four-step loop deck writes them."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no mirror poles (did the simulation run?)")
-    poles = {}
+    nodes = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             words = line.split()
             if not words:
                 continue
-            if len(words) != 3 or words[0] not in RANGES or words[1] not in MIRROR_NODES:
+            if len(words) != 4 or words[0] not in RANGES or words[1] not in MIRROR_NODES:
                 raise MeasureError(f"{path}:{number}: unreadable row '{line.strip()}'")
             try:
-                pole = float(words[2])
+                gm_us, cap_ff = float(words[2]), float(words[3])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: unreadable number in '{line.strip()}'") from None
-            if not math.isfinite(pole) or pole <= 0:
-                raise MeasureError(f"{path}:{number}: pole {words[2]} is not a positive frequency")
-            if (words[0], words[1]) in poles:
-                raise MeasureError(f"{path}:{number}: second pole for {words[1]} in the {words[0]} range")
-            poles[(words[0], words[1])] = pole
+            if not (math.isfinite(gm_us) and gm_us > 0 and math.isfinite(cap_ff) and cap_ff > 0):
+                raise MeasureError(f"{path}:{number}: gm {words[2]} uS and capacitance {words[3]} fF are not both positive")
+            if (words[0], words[1]) in nodes:
+                raise MeasureError(f"{path}:{number}: second row for {words[1]} in the {words[0]} range")
+            nodes[(words[0], words[1])] = (gm_us, cap_ff)
     for name in RANGES:
-        missing = [node for node in MIRROR_NODES if (name, node) not in poles]
+        missing = [node for node in MIRROR_NODES if (name, node) not in nodes]
         if missing:
             raise MeasureError(f"{path}: no pole for {', '.join(missing)} in the {name} range")
+    return nodes
+
+
+def spice_number(text):
+    """A SPICE value such as 1.5e-15, 2.3f or 4fF."""
+    value = text.lower()
+    if value.endswith("ff"):
+        value = value[:-1]
+    scale = 1.0
+    if value and value[-1] in SPICE_SCALE:
+        value, scale = value[:-1], SPICE_SCALE[value[-1]]
+    return float(value) * scale
+
+
+def wiring_ff(path, cell=CORE_CELL):
+    """Capacitance of the wiring on each net of a cell, in fF, from the capacitors of its netlist.
+
+    A capacitor between two nets counts on both. A schematic without capacitors gives none.
+    """
+    if not path:
+        raise MeasureError("SIGNOFF_NETLIST is not set, so the mirror nodes' wiring is unknown")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such netlist")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    inside, found, wiring = False, False, {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "c":
+            if len(words) < 4:
+                raise MeasureError(f"{path}: unreadable capacitor '{line}'")
+            try:
+                farads = spice_number(words[3])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable capacitance in '{line}'") from None
+            first, second = words[1], words[2]
+            if first != second:
+                for net in (first, second):
+                    wiring[net] = wiring.get(net, 0.0) + farads * 1e15
+    if not found:
+        raise MeasureError(f"{path}: no subcircuit {cell}")
+    return wiring
+
+
+def read_poles(path, netlist):
+    """Each mirror pole in kHz, the diodes' gm over the devices' and the wiring's capacitance."""
+    wiring = wiring_ff(netlist)
+    poles = {}
+    for (name, node), (gm_us, cap_ff) in read_mirror_nodes(path).items():
+        total_ff = cap_ff + wiring.get(MIRROR_NETS[node], 0.0)
+        poles[(name, node)] = 1e-3 * (gm_us * 1e-6) / (2 * math.pi * total_ff * 1e-15)
     return poles
 
 
-def bench_loop_poles(folder):
+def bench_loop_poles(folder, netlist=None):
     """The loop figures, with each mirror pole over the crossover beside the phase margin.
 
-    A nested or last mirror is judged by the lower of its two halves.
+    A nested or last mirror is judged by the lower of its two halves. The wiring
+    comes from the netlist that was simulated, $SIGNOFF_NETLIST unless named.
     """
     loop = bench_loop(folder)
-    poles = read_poles(os.path.join(folder, "loop_poles.txt"))
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    poles = read_poles(os.path.join(folder, "loop_poles.txt"), netlist)
     figures = {}
+    for (name, node), pole in poles.items():
+        figures[f"pole_{node}_{name}_khz"] = pole
     for name in RANGES:
         f_cross = loop[f"fc_{name}_khz"]
         for figure in (f"gain_{name}_db", f"fc_{name}_khz", f"pm_{name}_deg"):

@@ -56,11 +56,38 @@ def known_poles(name):
             "output": 600 * scale}
 
 
+DEVICE_FF = 100.0
+
+
+def gm_us_for(pole_khz, cap_ff=DEVICE_FF):
+    """The diode gm that puts a pole at pole_khz over cap_ff."""
+    return 2 * math.pi * pole_khz * 1e3 * cap_ff * 1e-15 * 1e6
+
+
 def write_poles(path, poles):
+    # each pole as a gm over 100 fF of devices
     with open(path, "w") as handle:
         handle.write("\n")
         for (name, node), pole in poles.items():
-            handle.write(f"{name} {node} {pole:.6g}\n")
+            handle.write(f"{name} {node} {gm_us_for(pole):.9g} {DEVICE_FF:g}\n")
+
+
+def write_netlist(folder, lines=(), cell="ncm4_amplifier"):
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write("* cells of the bench\n")
+        handle.write(f".subckt {cell} VDD VSS INP INN OUT VBT\n")
+        handle.write("xtail_l1 tail_l VBT VDD VDD sg13_lv_pmos w=3.6u l=2u\n")
+        for line in lines:
+            handle.write(line + "\n")
+        handle.write(f".ends {cell}\n")
+    return path
+
+
+@pytest.fixture(autouse=True)
+def schematic_netlist(tmp_path, monkeypatch):
+    """A netlist without wiring, as a schematic run simulates, named as signoff names it."""
+    monkeypatch.setenv("SIGNOFF_NETLIST", write_netlist(tmp_path))
 
 
 def write_case(folder, swap=()):
@@ -131,6 +158,68 @@ def test_nested_ratio_takes_the_lowest_mirror(tmp_path, lowest):
         assert figures[f"{lowest}_pole_ratio_{name}"] == figures[f"nested_pole_ratio_{name}"]
 
 
+# Wiring from the simulated netlist
+
+def test_wiring_adds_to_the_devices_of_its_node(tmp_path, monkeypatch):
+    print("checking that each node's wires lower its pole by the share they add")
+    write_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", write_netlist(tmp_path, [
+        "Cw0 first_l VSS 60e-15",
+        "Cw1 first_l second_l 40f",
+        "Cw2 VSS pgate 0.3p",
+        "Cw3 last_l VDD 1.0E-13",
+    ]))
+    figures = measure.bench_loop_poles(str(tmp_path))
+    for name in measure.RANGES:
+        nodes = known_poles(name)
+        assert figures[f"pole_first_l_{name}_khz"] == pytest.approx(nodes["first_l"] * 100 / 200, rel=1e-6)
+        assert figures[f"pole_second_l_{name}_khz"] == pytest.approx(nodes["second_l"] * 100 / 140, rel=1e-6)
+        assert figures[f"pole_output_{name}_khz"] == pytest.approx(nodes["output"] * 100 / 400, rel=1e-6)
+        assert figures[f"pole_last_l_{name}_khz"] == pytest.approx(nodes["last_l"] * 100 / 200, rel=1e-6)
+        assert figures[f"pole_first_r_{name}_khz"] == pytest.approx(nodes["first_r"], rel=1e-6)
+
+
+def test_wiring_of_another_cell_is_left_out(tmp_path, monkeypatch):
+    print("checking that only the core's own capacitors count")
+    write_case(tmp_path)
+    path = write_netlist(tmp_path)
+    with open(path, "a") as handle:
+        handle.write(".subckt feedback_divider OUT FB VDD VSS RANGE\ncw_t1 first_l VSS 1p\n.ends feedback_divider\n")
+    figures = measure.bench_loop_poles(str(tmp_path), path)
+    assert figures["pole_first_l_fast_khz"] == pytest.approx(known_poles("fast")["first_l"], rel=1e-6)
+
+
+def test_schematic_run_has_no_wiring(tmp_path):
+    print("checking that a netlist without capacitors leaves the devices' poles")
+    write_case(tmp_path)
+    figures = measure.bench_loop_poles(str(tmp_path))
+    assert figures["pole_last_r_economy_khz"] == pytest.approx(known_poles("economy")["last_r"], rel=1e-6)
+
+
+@pytest.mark.parametrize("setup, message", [
+    ("unset", "SIGNOFF_NETLIST is not set"),
+    ("missing", "no such netlist"),
+    ("other cell", "no subcircuit ncm4_amplifier"),
+    ("garbled value", "unreadable capacitance"),
+    ("short line", "unreadable capacitor"),
+])
+def test_bad_netlist_fails(tmp_path, monkeypatch, setup, message):
+    print(f"checking a netlist that is {setup}")
+    write_case(tmp_path)
+    if setup == "unset":
+        monkeypatch.delenv("SIGNOFF_NETLIST")
+    elif setup == "missing":
+        monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(tmp_path, "nowhere.spice"))
+    elif setup == "other cell":
+        monkeypatch.setenv("SIGNOFF_NETLIST", write_netlist(tmp_path, cell="ncm_amplifier"))
+    elif setup == "garbled value":
+        monkeypatch.setenv("SIGNOFF_NETLIST", write_netlist(tmp_path, ["Cw0 first_l VSS 4.5ef"]))
+    else:
+        monkeypatch.setenv("SIGNOFF_NETLIST", write_netlist(tmp_path, ["Cw0 first_l VSS"]))
+    with pytest.raises(MeasureError, match=message):
+        measure.bench_loop_poles(str(tmp_path))
+
+
 # Bad input
 
 def test_missing_pole_file_fails(tmp_path):
@@ -142,13 +231,15 @@ def test_missing_pole_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("row, message", [
-    ("fast last_l 4.5e3x", "unreadable number"),
-    ("fast last_l", "unreadable row"),
-    ("slow last_l 4500", "unreadable row"),
-    ("fast fourth_l 4500", "unreadable row"),
-    ("fast last_l nan", "not a positive frequency"),
-    ("fast last_l -4500", "not a positive frequency"),
-    ("fast first_l 4500", "second pole for first_l"),
+    ("fast last_l 4.5e3x 100", "unreadable number"),
+    ("fast last_l 4500", "unreadable row"),
+    ("fast last_l 4500 100 7", "unreadable row"),
+    ("slow last_l 4500 100", "unreadable row"),
+    ("fast fourth_l 4500 100", "unreadable row"),
+    ("fast last_l nan 100", "not both positive"),
+    ("fast last_l -4500 100", "not both positive"),
+    ("fast last_l 4500 0", "not both positive"),
+    ("fast first_l 4500 100", "second row for first_l"),
 ])
 def test_garbled_pole_row_fails(tmp_path, row, message):
     print(f"checking the row '{row}'")

@@ -69,6 +69,9 @@ foreach range economy fast
 end
 
 * mirror poles, the diodes' gm over the capacitance on their node
+* Each row gives the gm and the devices' capacitance; measure.py adds the
+* node's wiring from the simulated netlist, so the extracted core counts its
+* real wires and the schematic none.
 * The kit's cgg leaves out the overlap and fringe capacitance, which is most of
 * the short lower devices' gate, so each gate adds cgsol and cgdol as well, and
 * each drain on the node its junction and overlap. A diode's own drain takes
@@ -80,17 +83,17 @@ foreach range economy fast
   foreach half l r
     * first mirror
     let gm = @{$amp}.xfirst_diode_{$half}1.nsg13_lv_nmos[gm]
-    let cap = @c.xamplifier_{$range}.cw_first_{$half}[capacitance]
+    let cap = 0
     let cap = cap + @{$amp}.xfirst_diode_{$half}1.nsg13_lv_nmos[cgg] + @{$amp}.xfirst_diode_{$half}1.nsg13_lv_nmos[cgsol] + @{$amp}.xfirst_diode_{$half}1.nsg13_lv_nmos[cjd] - @{$amp}.xfirst_diode_{$half}1.nsg13_lv_nmos[cdg]
     let cap = cap + @{$amp}.xfirst_copy_{$half}1.nsg13_lv_nmos[cgg] + @{$amp}.xfirst_copy_{$half}1.nsg13_lv_nmos[cgsol] + @{$amp}.xfirst_copy_{$half}1.nsg13_lv_nmos[cgdol]
     let cap = cap + @{$amp}.xm1_{$half}1.nsg13_lv_pmos[cjd] + @{$amp}.xm1_{$half}1.nsg13_lv_pmos[cgdol]
-    let pole_khz = 1e-3 * gm / (2 * pi * cap)
-    echo "pole_first_{$half}_{$range}_khz = $&pole_khz"
-    echo $range first_{$half} $&pole_khz >> loop_poles.txt
+    let gm_us = 1e6 * gm
+    let cap_ff = 1e15 * cap
+    echo $range first_{$half} $&gm_us $&cap_ff >> loop_poles.txt
 
     * second mirror
     let gm = 0
-    let cap = @c.xamplifier_{$range}.cw_second_{$half}[capacitance]
+    let cap = 0
     foreach unit 1 2
       let gm = gm + @{$amp}.xsecond_diode_{$half}{$unit}.nsg13_lv_nmos[gm]
       let cap = cap + @{$amp}.xsecond_diode_{$half}{$unit}.nsg13_lv_nmos[cgg] + @{$amp}.xsecond_diode_{$half}{$unit}.nsg13_lv_nmos[cgsol] + @{$amp}.xsecond_diode_{$half}{$unit}.nsg13_lv_nmos[cjd] - @{$amp}.xsecond_diode_{$half}{$unit}.nsg13_lv_nmos[cdg]
@@ -100,13 +103,13 @@ foreach range economy fast
     foreach unit 1 2 3
       let cap = cap + @{$amp}.xm2_{$half}{$unit}.nsg13_lv_pmos[cjd] + @{$amp}.xm2_{$half}{$unit}.nsg13_lv_pmos[cgdol]
     end
-    let pole_khz = 1e-3 * gm / (2 * pi * cap)
-    echo "pole_second_{$half}_{$range}_khz = $&pole_khz"
-    echo $range second_{$half} $&pole_khz >> loop_poles.txt
+    let gm_us = 1e6 * gm
+    let cap_ff = 1e15 * cap
+    echo $range second_{$half} $&gm_us $&cap_ff >> loop_poles.txt
 
     * third mirror
     let gm = 0
-    let cap = @c.xamplifier_{$range}.cw_third_{$half}[capacitance]
+    let cap = 0
     foreach unit 1 2 3
       let gm = gm + @{$amp}.xthird_diode_{$half}{$unit}.nsg13_lv_nmos[gm]
       let cap = cap + @{$amp}.xthird_diode_{$half}{$unit}.nsg13_lv_nmos[cgg] + @{$amp}.xthird_diode_{$half}{$unit}.nsg13_lv_nmos[cgsol] + @{$amp}.xthird_diode_{$half}{$unit}.nsg13_lv_nmos[cjd] - @{$amp}.xthird_diode_{$half}{$unit}.nsg13_lv_nmos[cdg]
@@ -118,9 +121,9 @@ foreach range economy fast
     foreach unit 1 2 3 4 5
       let cap = cap + @{$amp}.xm3_{$half}{$unit}.nsg13_lv_pmos[cjd] + @{$amp}.xm3_{$half}{$unit}.nsg13_lv_pmos[cgdol]
     end
-    let pole_khz = 1e-3 * gm / (2 * pi * cap)
-    echo "pole_third_{$half}_{$range}_khz = $&pole_khz"
-    echo $range third_{$half} $&pole_khz >> loop_poles.txt
+    let gm_us = 1e6 * gm
+    let cap_ff = 1e15 * cap
+    echo $range third_{$half} $&gm_us $&cap_ff >> loop_poles.txt
 
     * The last diode is a stack, so its gm is the lower device's gm plus its gds
     * times the share of the gate swing that reaches the foot.
@@ -131,7 +134,7 @@ foreach range economy fast
     let lower_gds = @{$amp}.xlast_foot_{$half}1.nsg13_lv_nmos[gds]
     let foot_share = (upper_gm + upper_gds - lower_gm) / (upper_gm + upper_gmb + upper_gds + lower_gds)
     let gm = lower_gm + lower_gds * foot_share
-    let cap = @c.xamplifier_{$range}.cw_last_{$half}[capacitance]
+    let cap = 0
     let cap = cap + @{$amp}.xlast_diode_{$half}1.nsg13_lv_nmos[cgg] + @{$amp}.xlast_diode_{$half}1.nsg13_lv_nmos[cgsol] + @{$amp}.xlast_diode_{$half}1.nsg13_lv_nmos[cjd] - @{$amp}.xlast_diode_{$half}1.nsg13_lv_nmos[cdg]
     let cap = cap + @{$amp}.xlast_foot_{$half}1.nsg13_lv_nmos[cgg] + @{$amp}.xlast_foot_{$half}1.nsg13_lv_nmos[cgsol] + @{$amp}.xlast_foot_{$half}1.nsg13_lv_nmos[cgdol]
     foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
@@ -151,24 +154,24 @@ foreach range economy fast
         let cap = cap + @{$amp}.xout_l{$unit}.nsg13_lv_nmos[cgdol]
       end
     end
-    let pole_khz = 1e-3 * gm / (2 * pi * cap)
-    echo "pole_last_{$half}_{$range}_khz = $&pole_khz"
-    echo $range last_{$half} $&pole_khz >> loop_poles.txt
+    let gm_us = 1e6 * gm
+    let cap_ff = 1e15 * cap
+    echo $range last_{$half} $&gm_us $&cap_ff >> loop_poles.txt
     let left = 0
   end
 
   * PMOS output mirror
   let gm = 0
-  let cap = @c.xamplifier_{$range}.cw_pgate[capacitance]
+  let cap = 0
   foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
     let gm = gm + @{$amp}.xpdiode{$unit}.nsg13_lv_pmos[gm]
     let cap = cap + @{$amp}.xpdiode{$unit}.nsg13_lv_pmos[cgg] + @{$amp}.xpdiode{$unit}.nsg13_lv_pmos[cgsol] + @{$amp}.xpdiode{$unit}.nsg13_lv_pmos[cjd] - @{$amp}.xpdiode{$unit}.nsg13_lv_pmos[cdg]
     let cap = cap + @{$amp}.xpout{$unit}.nsg13_lv_pmos[cgg] + @{$amp}.xpout{$unit}.nsg13_lv_pmos[cgsol] + @{$amp}.xpout{$unit}.nsg13_lv_pmos[cgdol]
     let cap = cap + @{$amp}.xout_l{$unit}.nsg13_lv_nmos[cjd] + @{$amp}.xout_l{$unit}.nsg13_lv_nmos[cgdol]
   end
-  let pole_khz = 1e-3 * gm / (2 * pi * cap)
-  echo "pole_output_{$range}_khz = $&pole_khz"
-  echo $range output $&pole_khz >> loop_poles.txt
+  let gm_us = 1e6 * gm
+  let cap_ff = 1e15 * cap
+  echo $range output $&gm_us $&cap_ff >> loop_poles.txt
 end
 
 * gain at low frequency from the gate injection
