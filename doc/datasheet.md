@@ -185,7 +185,7 @@ Choose balnest_heavy where the pin carries 1 nF to 100 nF, for example a common 
 | Open-loop gain, economy and fast | 47.8 dB and 43.7 dB | 58.5 dB and 54.7 dB |
 | Input noise at 10 kHz, fast range | 104 nV/√Hz | 61 nV/√Hz |
 
-Both columns come from the sign-off runs of `.ci/run` at commit db59975, whose tables stand above and below. The core of balnest_heavy is not drawn yet, so its figures come from its schematic with estimated wire loads.
+Both columns come from the sign-off runs of `.ci/run` at commit db59975, whose tables stand above and below. The core of balnest_heavy was not drawn at that commit, so its figures come from its schematic with estimated wire loads.
 
 Use balnest below 1 nF. balnest_heavy at 330 pF still has 65° (fast) and 67° (economy) of margin, but at 100 pF only 26° and 32°, since the crossover then climbs toward the last mirror's pole. Above 100 nF it stays stable (90° at 220 nF in both ranges), and settling grows in proportion to the load (one `signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=100p,330p,220n` run).
 
@@ -261,4 +261,4 @@ These items are open, and each is listed in `signoff/pending`.
 - The fast range's open-loop gain at the output's low end (OUT = 0.2 V) with the supply at 1.08 V falls to 39.0 dB at the fast corner, against the project's own bar of 40 dB (the specification asks 40 dB at mid-supply, which is met). Three recorded changes to the output-stage units did not reach 40 dB. The static error there is still within the 20 mV limit.
 - The same figure misses 40 dB at two more crossings of process and temperature at 1.08 V (39.8 dB and 40.0 dB).
 - The economy gain at the typical corner is 47.8 dB against the stretch goal of 50 dB. Stacked output-mirror units reach 51.6 dB, but cost offset, noise and economy settling margin, so the design does not use them (design notes, "The economy gain stretch is out of reach without giving up margin").
-- The amplifier core of balnest_heavy is not drawn yet, so its rows are judged on the schematic with estimated wire loads.
+- The amplifier core of balnest_heavy was not drawn at commit db59975, so its rows there are judged on the schematic with estimated wire loads. It is drawn now, and the next sign-off run judges them on its extraction.

@@ -476,3 +476,67 @@ wrong figure was printed.
 Fix: the bench goes straight to source stepping (`option gminsteps=0`), as
 the yield, offset and variant benches do. It then converges at slow_high and
 at the three sign-off corners with the same overshoot figures.
+
+## The lower stack devices of the four-step core floated in LVS
+
+Seen: the first draw of `ncm4_amplifier` failed its match (`signoff extract
+signoff/ncm4_amplifier.toml ncm4_amplifier`) with 46 NMOS in the layout
+against 20 in the schematic and 63 unmatched layout nets, each holding the
+source or drain of one 16 µm wide, 0.2 µm long lower device.
+
+Cause: the kit's generator covers a contact column with Metal2 only as far as
+its last via1 fits. For the 16 µm finger that ends 0.13 µm short of the point
+where the row drawer started its drain and source stubs, so the stubs of the
+lower devices never touched them.
+
+Fix: every stub now starts 0.5 µm inside the diffusion (`layout/ncm_rows.tcl`).
+The three-step core draws the same merged shapes and still ends in `SIGNOFF
+PASS` at 8489.4 µm².
+
+## The four-step loop bench read wire loads that the extraction removed
+
+Seen: the `loop` bench of balnest_heavy summed each mirror node's capacitance
+from the estimated wire-load capacitors `cw_first_l` to `cw_pgate` by name,
+which the schematic loses once the drawn core gives the real wiring, so the
+bench would stop on a missing device.
+
+Cause: an extracted netlist names its wiring capacitors after no net, so no
+deck can read them by name.
+
+Fix: the deck writes each node's gm and device capacitance, and
+`scripts/measure.py` adds every capacitor of the simulated netlist
+(`$SIGNOFF_NETLIST`) that touches the node's net. A schematic run adds none.
+
+## The mirror poles fell with the extracted wiring
+
+Seen: on the extracted core the nested mirror pole ratio at 1 nF fell from
+33.5 to 28.6 in fast and from 66.2 to 50.0 in economy, the last mirror's from
+19.5 to 18.9 and 17.0 to 16.3, and the output mirror's from 79.1 to 75.6 and
+146.7 to 135.2 (`signoff sim signoff/balnest_heavy.toml loop --corner tt`,
+against the schematic figures of commit db59975). The fast phase margin went
+from 81.3° to 81.0°.
+
+Cause: each mirror node carries 66 fF to 158 fF of extracted wiring, most of
+it the Metal4 trunks that run from the input rows down to the mirror rows and
+the Metal3 tracks across the rows, where the estimates held 2 fF to 8 fF.
+
+Fix: none needed for this cut, since every ratio keeps more than twice its
+limit. Shorter trunks, with the mirror rows nearer the input rows, would win
+part of it back.
+
+## The planted stack-length fault stopped acting on the schematic alone
+
+Seen: `tests/faults/ncm4_last_stack_length.patch` changed only
+`circuits/ncm4_amplifier.sp`, while `signoff/balnest_heavy.toml` now simulates
+the extracted core, so the long upper devices would no longer reach the
+`pm_fast` bench.
+
+Cause: the drawn core takes its sizes from its own unit table, and the
+schematic is only compared with it.
+
+Fix: the patch makes the same slip in the layout's unit table as well, and the
+fault rebuilds with `make layout`, so LVS still matches and the extraction
+carries the 15 µm devices into the bench. On a patched copy built that way,
+`pm_fast` read 48.2° at tt and the last mirror's pole ratio 1.4
+(`signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=1n`).
+The slow and fast corners were not rerun.
