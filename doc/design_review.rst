@@ -253,13 +253,16 @@ Review of the drawn design
        itself as an attempt, while the stacked output units kept as a patch
        meet it.
      - medium
-     - Every M8 and M9 unit is a stack of a 16 µm by 0.5 µm lower and a
-       16 µm by 1.5 µm upper device, M4 to M7 are 8 µm by 2 µm, and the core
-       is drawn again. The out-of-reach record and its attempt scripts are
-       removed, since the row is met. Before the change was kept, the last
-       mirror pole read at least 19 times the crossover at 0.1 nF at tt,
-       slow and fast in both ranges (the core's own bench), and
-       ``mirror_yield`` held 100 of 100 samples at the slow corner.
+     - Every M8 and M9 unit is a stack of a 12 µm by 0.5 µm lower and a
+       12 µm by 2 µm upper device, M4 to M7 are 8 µm by 2 µm, and the core
+       is drawn again. The patch's 16 µm by 1.5 µm upper device missed
+       ``gain_economy_ends`` at the ff_wcs crossing, so the stack was sized
+       again (design notes, "The stacked output units"). The out-of-reach
+       record and its attempt scripts are removed, since the row is met.
+       Before the change was kept, the last mirror pole read at least 14
+       times the crossover at 0.1 nF at tt, slow and fast in both ranges (the
+       core's own bench), and ``mirror_yield`` held 100 of 100 samples at
+       the slow corner.
      - ``loop`` with the core extracted at every corner in sign-off
        (``gain_fast_ends``, ``gain_economy_typical``), ``yield`` over 100
        samples, and ``make crossings`` (doc/crossings.md).

@@ -6,10 +6,10 @@ array set family {
     input {pmos 4 0.6 1}
     m10   {pmos 8 3 1}
     m47   {nmos 8 2 1}
-    m8s   {nmos 16 0.5 1}
-    m8    {nmos 16 1.5 1}
-    m9s   {nmos 16 0.5 1}
-    m9    {nmos 16 1.5 1}
+    m8s   {nmos 12 0.5 1}
+    m8    {nmos 12 2 1}
+    m9s   {nmos 12 0.5 1}
+    m9    {nmos 12 2 1}
 }
 
 # Units: name prefix, count, family, drain, gate, source

@@ -228,7 +228,7 @@ Run the tests, which are the project's own tests, the layout of both cores with 
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=slow` draws and extracts the core, then runs one bench at one corner.
+While designing, `make sim BENCH=loop CORNER=slow` draws and extracts both cores, then runs one bench at one corner.
 
 | Target | What it does |
 |---|---|
@@ -237,7 +237,6 @@ While designing, `make sim BENCH=loop CORNER=slow` draws and extracts the core, 
 | `make rules` | prints each core's LU.b tie distance and wide-metal spacing (`scripts/layout_rules.py`) |
 | `make layout-png` | redraws doc/ncm_amplifier_layout.png and doc/ncm4_amplifier_layout.png from the GDS |
 | `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges, the heavy variant's shortest benches there, and the range-switching sequence at the slow and fast corners, and writes doc/crossings.md, outside CI |
-| `make attempts` | reruns the recorded output-stage attempts on `gain_fast_ends` into signoff/attempts/ |
 | `make results` | writes the two tables above from the last sign-off runs |
 | `make schematic-check` | netlists xschem/balnest_tb.sch with xschem into build/xschem/ and runs it in ngspice; fails unless OUT ends within 20 mV of twice IN (part of `make test`) |
 | `make model-records` | settling against load and the noise spectrum from the model at tt, with transistor points, into doc/model_records.md and two plots, outside CI |

@@ -489,19 +489,57 @@ M9 units (see the notes on the output stage and the gain stretch above).
 Cause: at OUT = 0.2 V the four right M9 units set the output resistance, and
 a single unit of this kit gains little output resistance from length.
 
-Fix: every M8 and M9 unit is a stack of a 16 µm by 0.5 µm lower device and a
-16 µm by 1.5 µm upper device, and the M4 to M7 units are 8 µm by 2 µm, so M7
-keeps its headroom under the stacked M8, whose W/L of 8 sets a lower gate
-voltage. The core is drawn again with the stacks in its M8/M9 row. With the
-core extracted, one `loop` run a corner reads `gain_fast_ends` 43.5 dB (tt)
-and 40.2 dB (fast), and `gain_economy_typical` 51.4 dB at tt. The last mirror
-pole over the crossover at 0.1 nF (the core's own bench,
-benches/ncm_amplifier.sp, at tt, slow and fast) is at least 19.2 (fast range,
-fast corner), against the plan's 8. `mirror_yield` holds 100 of 100 samples
-at the slow corner, with the smallest diode ratio at 0.41 of a unit current
-against the bound of 0.2 (`signoff sim signoff/balnest.toml yield --corner
-slow --samples 100`). The model's settling error at the slow corner moved
-from 2.5% to 4.1% (one `model` run).
+Fix: every M8 and M9 unit is a stack of a short lower device and a longer
+upper one, and the M4 to M7 units are 8 µm by 2 µm, so M7 keeps its headroom
+under the stacked M8, whose wider units set a lower gate voltage. The core is
+drawn again with the stacks in its M8/M9 row.
+
+The first set taken, a 16 µm by 0.5 µm lower and a 16 µm by 1.5 µm upper
+device (the gain stretch's attempt 1), met every sign-off corner with the
+core extracted, but `make crossings` at commit 4e5a647 found
+`gain_economy_ends` at 39.61 dB at the ff_wcs crossing (ff, 85 C, 1.08 V,
+wcs resistors), where the single units had read 40.05 dB. The gain there is
+set by the right M9 stack at OUT = 0.2 V, so the stack was sized again with
+`loop` at the fast corner and at ff_wcs (VDD 1.08 V, IN 0.1 V),
+`accuracy` at the sf_hot crossing for the M9 headroom, and the core's own
+bench (benches/ncm_amplifier.sp) at the fast corner for the last mirror pole
+over the crossover at 0.1 nF in the fast range, all on the schematic:
+
+| Lower | Upper | gain_fast_ends, fast | gain_economy_ends, ff_wcs | M9 headroom, sf_hot | Last mirror pole over crossover |
+|---|---|---|---|---|---|
+| 16 µm by 0.5 µm | 16 µm by 1.5 µm | 40.18 dB | 39.61 dB | 35.3 mV | 19.2 |
+| 16 µm by 0.5 µm | 16 µm by 2 µm | 40.45 dB | 40.05 dB | 34.8 mV | 12.9 |
+| 16 µm by 0.5 µm | 16 µm by 3 µm | 40.82 dB | 40.70 dB | 33.6 mV | 7.4 |
+| 14 µm by 0.5 µm | 16 µm by 2 µm | 40.86 dB | 41.06 dB | 30.2 mV | 13.2 |
+| 12 µm by 0.5 µm | 12 µm by 2 µm | 40.71 dB | 41.83 dB | 32.0 mV | 13.9 |
+| 10 µm by 0.5 µm | 10 µm by 2 µm | 40.80 dB | 42.82 dB | 29.9 mV | 14.8 |
+
+A narrower lower device drops more and degenerates the upper one further,
+which raises the output resistance but takes headroom. A longer upper device
+does the same with its larger gate capacitance, and at 3 µm the last mirror
+pole fell under the eight times the crossover that the plan keeps. The design
+takes the 12 µm by 0.5 µm lower and 12 µm by 2 µm upper device. With the core
+extracted, one run a corner: `gain_fast_ends` 43.7 dB (tt), 46.6 dB (slow)
+and 40.7 dB (fast), `gain_economy_typical` 51.6 dB at tt, `headroom_m9_fast`
+31.5 mV at the fast corner with VDD at 1.08 V (`accuracy`), the last mirror
+pole at least 14.2 times the crossover at 0.1 nF (the core's own bench at
+tt, slow and fast, both ranges), `mirror_yield` 100 of 100 samples at the
+slow corner with the smallest diode ratio at 0.44 of a unit current against
+the bound of 0.2 (`signoff sim signoff/balnest.toml yield --corner slow
+--samples 100`), offset sigma 2.10 mV (fast) and 1.15 mV (economy) over 50
+samples at tt, `settle_economy` 183 µs at the slow corner, and the model's
+settling error 4.5% at the slow corner.
+
+Cost: the stacked units mirror close to four, where the single units passed
+more at a high OUT, so the economy supply at tt fell from 6.12 µA to 5.48 µA
+(`supply`) and the slew current with it. The 0.6 V economy step into 10 nF
+in the range-switching sequence (`function_long`) then needs more than the
+3 ms that the sequence gives it at the slow corner: it reads 27.0 mV after
+that step (`signoff sim signoff/balnest.toml function_long --corner slow --at
+cload=10n`), against 5.6 mV with the single units. The row behind that bench
+is judged at tt, where it holds, and the specification's settling rows are
+for 1 nF (183 µs against 600 µs at the slow corner). The slow-corner case is
+listed in signoff/pending.
 
 ## The lower stack devices of the four-step core floated in LVS
 
