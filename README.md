@@ -205,10 +205,10 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints.
 |---|---|---|
 | RANGE left open | A weak NMOS pull-down in bias_mirrors, gated from VBN, holds the pin at VSS, so the buffer runs in economy. | `bias_mirrors` bench: `range_open_v` and `open_ratio` (tail current with the pin open over economy) at every corner |
 | RANGE changed while running | Bias and divider switch together, and OUT returns to twice IN within the settling time of the new range. | `function` (economy to fast) and `function_long` (both ways): the error after each settled step |
-| IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 12 mV of twice IN from IN = 50 mV to 550 mV, reads 14 mV (economy) and 22 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V. Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
-| Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 58.5 degrees in economy and 59.7 degrees in fast, with the divider pole 3.8 and 5.8 times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run |
+| IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 10 mV of twice IN from IN = 50 mV to 550 mV, reads 11 mV (economy) and 18 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V (one run at commit 7e63fc6). Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
+| Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 62.6 degrees in economy and 63.2 degrees in fast, with the divider pole 4.7 and 5.8 times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run at commit 7e63fc6 |
 | Load over 10 nF | Not specified. The load stays the dominant pole, so the loop stays stable (90 degrees at 22 nF in both ranges, same run), and settling slows in proportion to the load. | the same run; settling against load in doc/model_records.md |
-| balnest_heavy: load under 1 nF | Not specified. The crossover climbs toward the last mirror's pole: at tt, 65 degrees (fast) and 67 degrees (economy) at 330 pF, but 26 and 32 degrees at 100 pF. Use balnest there. | `signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=100p,330p,220n`, one run |
+| balnest_heavy: load under 1 nF | Not specified. The crossover climbs toward the last mirror's pole: at tt, with the core extracted, 64 degrees (fast) and 66 degrees (economy) at 330 pF, but 25 and 30 degrees at 100 pF. Use balnest there. | `signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=100p,330p,220n`, one run at commit d2b4d77 |
 | balnest_heavy: load over 100 nF | Not specified. The load stays the dominant pole (90 degrees at 220 nF in both ranges, same run), and settling slows in proportion to the load. | the same run |
 | balnest_heavy: RANGE open, RANGE changed, IN out of range | As for balnest, since the variant has the same reference, bias mirrors and divider. The range changes are held by its `function` and `function_long` rows. | `signoff/balnest_heavy.toml` |
 

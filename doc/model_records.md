@@ -1,6 +1,6 @@
 # Model records
 
-Written by scripts/model_records.py (`make model-records`) at commit 4772388, from the model's
+Written by scripts/model_records.py (`make model-records`) at commit 7e63fc6, from the model's
 parameters of `signoff sim signoff/balnest.toml model --corner tt` and the transistor points of the settle
 bench at the same corner. Do not edit.
 
@@ -10,13 +10,13 @@ bench at the same corner. Do not edit.
 
 | Load | Economy, model (us) | Economy, transistors (us) | Fast, model (us) | Fast, transistors (us) |
 |---|---|---|---|---|
-| 0.1 nF | 7.555 | 7.685 | 1.183 | 1.137 |
-| 0.22 nF | 16.93 |  | 2.655 |  |
-| 0.47 nF | 36.46 |  | 5.715 |  |
-| 1 nF | 77.84 | 79.99 | 12.2 | 12.39 |
-| 2.2 nF | 171.5 |  | 26.88 |  |
-| 4.7 nF | 366.7 | 377.7 | 57.47 | 58.6 |
-| 10 nF | 780.6 |  | 122.3 |  |
+| 0.1 nF | 9.545 | 9.795 | 1.199 | 1.226 |
+| 0.22 nF | 21.3 |  | 2.68 |  |
+| 0.47 nF | 45.8 |  | 5.765 |  |
+| 1 nF | 97.7 | 101.9 | 12.31 | 12.67 |
+| 2.2 nF | 215.2 |  | 27.12 |  |
+| 4.7 nF | 460.1 | 479.3 | 57.99 | 59.7 |
+| 10 nF | 979.2 |  | 123.4 |  |
 
 ## Input noise
 
@@ -24,12 +24,12 @@ Input-referred density, divider included; the transistor column is the fast-rang
 
 | Frequency (Hz) | Economy, model (nV/rtHz) | Fast, model (nV/rtHz) | Fast, transistors (nV/rtHz) |
 |---|---|---|---|
-| 1 | 8877 | 9238 |  |
-| 10 | 2810 | 2921 | 2960 |
-| 100 | 895.6 | 924.6 | 939.6 |
-| 1000 | 304.9 | 294.8 | 300.6 |
-| 10000 | 148.5 | 100.6 | 102.7 |
-| 100000 | 122.3 | 49.32 | 49.92 |
-| 1e+06 | 119.4 | 40.79 | 41 |
+| 1 | 8912 | 9404 |  |
+| 10 | 2820 | 2974 | 3013 |
+| 100 | 899.1 | 941.2 | 956.3 |
+| 1000 | 306.1 | 300.1 | 306.1 |
+| 10000 | 149.1 | 102.3 | 105.2 |
+| 100000 | 122.8 | 49.98 | 52.25 |
+| 1e+06 | 119.8 | 41.26 | 43.36 |
 
 Plots: doc/model_settling.png and doc/model_noise.png, from the same runs.
