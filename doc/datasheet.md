@@ -140,7 +140,7 @@ Input-referred noise in the fast range at the three corners, divider included, f
 
 ![Input noise](datasheet_noise.png)
 
-Settling time against load from the model, with the transistor points of the settle bench at 0.1 nF, 1 nF and 4.7 nF. The economy range at 10 nF needs longer than the settle bench's 700 µs window (781 µs by the model), so the transistor points stop at 4.7 nF. The dotted lines are the specification's settling limits, which it states at 1 nF.
+Settling time against load from the model, with the transistor points of the settle bench at 0.1 nF, 1 nF and 4.7 nF. The economy range at 10 nF needs longer than the settle bench's 700 µs window (979 µs by the model), so the transistor points stop at 4.7 nF. The dotted lines are the specification's settling limits, which it states at 1 nF.
 
 ![Settling against load](model_settling.png)
 
