@@ -11,6 +11,11 @@ vrange range_drive 0 pwl(0 0 100u 0 101u {vdd})
 vrange_meter range_drive range_source 0
 xrrange range_source range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
+* Load the pin with its chip-level wire
+* With the gates alone on it, some mismatch samples stopped on the RANGE edge
+* with a timestep too small at the range node.
+cw_range_pin range 0 20f
+
 * Buffer under test, wired as balnest, with the reference and mirrors on a metered supply
 vblock vdd vdd_block 0
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt

@@ -23,7 +23,7 @@ The buffer uses sg13_lv transistors and the kit's rhigh resistors only. It runs 
 |---|---|
 | beta_multiplier | self-biased constant-gm reference with its start-up, 0.21 µA a unit at the typical corner |
 | bias_mirrors | an economy unit of three strings of three units in series, and nine fast units behind one drain switch, into the tail diode that sets VBT |
-| ncm_amplifier | two PMOS tails of seven units, three input sub-devices and three nested NMOS mirrors a half (ratios 2, 1, 1, 2, 4), PMOS output mirror; the only drawn block |
+| ncm_amplifier | two PMOS tails of seven units, three input sub-devices and three nested NMOS mirrors a half (ratios 2, 1, 1, 2, 4), the last mirror's units each a stack of a short and a longer device, PMOS output mirror; drawn |
 | feedback_divider | two rhigh legs of 1.5 MΩ, with fast legs of 167 kΩ joined at FB in the fast range |
 
 ## Pins
@@ -250,15 +250,15 @@ The 0.3 V output step of balnest_heavy into 10 nF in both ranges at the three co
 
 ## Layout
 
-The amplifier core is drawn from the kit's Magic device generators, with its tail and input units in one common-centroid array, each mirror pair in common centroid and dummies at the array edges. It takes 6838 µm². The other blocks are not drawn yet.
+Both amplifier cores are drawn from the kit's Magic device generators by one row-and-channel drawer (`layout/ncm_rows.tcl`), each from its own unit table. The tail and input units form one common-centroid array, each mirror's units are placed in common centroid, and every row ends in dummies. The three-step core takes 8968 µm² and the four-step core 16524 µm² (the `area_um2` figures of `signoff run signoff/ncm_amplifier.toml` and `signoff run signoff/ncm4_amplifier.toml` in the run named under Electrical characteristics). The reference, the bias mirrors and the divider are not drawn yet.
 
-![The drawn amplifier core](ncm_amplifier_layout.png)
+![The drawn three-step core](ncm_amplifier_layout.png)
+
+![The drawn four-step core](ncm4_amplifier_layout.png)
 
 ## Known limits
 
 These items are open, and each is listed in `signoff/pending`.
 
-- The fast range's open-loop gain at the output's low end (OUT = 0.2 V) with the supply at 1.08 V falls to 39.0 dB at the fast corner, against the project's own bar of 40 dB (the specification asks 40 dB at mid-supply, which is met). Three recorded changes to the output-stage units did not reach 40 dB. The static error there is still within the 20 mV limit.
-- The same figure misses 40 dB at two more crossings of process and temperature at 1.08 V (39.8 dB and 40.0 dB).
-- The economy gain at the typical corner is 47.8 dB against the stretch goal of 50 dB. Stacked output-mirror units reach 51.6 dB, but cost offset, noise and economy settling margin, so the design does not use them (design notes, "The economy gain stretch is out of reach without giving up margin").
-- The amplifier core of balnest_heavy was not drawn at commit db59975, so its rows there are judged on the schematic with estimated wire loads. It is drawn now, and the next sign-off run judges them on its extraction.
+- At the slow corner the economy range slews more slowly than the range-switching sequence allows for a 0.6 V step into 10 nF, and 3 ms after the step OUT is still 27 mV short (`make crossings` at commit 10661ad). The main-function row holds at tt, and the specification's settling rows, stated at 1 nF, hold at every corner.
+- balnest_heavy's output stack keeps 27.8 mV of Vds − Vdsat at OUT = 0.2 V in the fast range at the sf, 85 C, 1.08 V crossing, against the project's own 30 mV (`make crossings` at commit 10661ad). Accuracy and gain still hold there.

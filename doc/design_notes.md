@@ -604,3 +604,20 @@ carries the 15 µm devices into the bench. On a patched copy built that way,
 `pm_fast` read 48.2° at tt and the last mirror's pole ratio 1.4
 (`signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=1n`).
 The slow and fast corners were not rerun.
+
+## Two tail-ratio samples stopped on the RANGE edge
+
+Seen: in the `.ci/run` of commit fe32d95, `tail_ratio_mismatch` gave no value
+in 2 of its 90 runs (tt sample 23, fast sample 24): ngspice stopped with a
+timestep too small at the range node 0.4 µs into the RANGE edge. A 200 ns
+step limit mended those two samples and stopped fast sample 3 instead.
+
+Cause: the new stacked units change every sample's draw, and with only the
+inverter and switch gates on it, the RANGE node driven through 10 kΩ has too
+little capacitance for the solver on some samples as the edge crosses the
+inverter threshold.
+
+Fix: the bench loads the RANGE pin with 20 fF, the chip-level wire from the
+register that drives it. All 90 runs then give a value with the 1 µs step
+(`signoff sim signoff/balnest.toml bias_mirrors --samples 30` at tt, slow and
+fast: 10.01 to 10.57, 9.81 to 10.49 and 9.58 to 9.99).
