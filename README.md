@@ -33,157 +33,130 @@ the table again from the last run.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| gain_fast | ≥ 40 dB | 43.74 | 44.33 | 42.82 | extracted core |
-| gain_economy | ≥ 40 dB | 47.76 | 48.06 | 44.76 | extracted core |
-| pm_fast | ≥ 60 deg | 75.26 | 76.17 | 74.83 | extracted core |
-| pm_economy | ≥ 60 deg | 74.86 | 76.52 | 76.91 | extracted core |
-| divider_pole_fast | ≥ 5 | 11.96 | 11.24 | 13.72 | extracted core |
-| divider_pole_economy | ≥ 5 | 8.045 | 8.63 | 9.402 | extracted core |
-| settle_fast | ≤ 60 us | 12.58 | 19.89 | 8.1 | extracted core |
-| settle_economy | ≤ 600 us | 83.98 | 148.1 | 51.02 | extracted core |
-| accuracy_fast | ≤ 20 mV | 6.187 | 5.601 | 7.477 | extracted core |
-| accuracy_economy | ≤ 20 mV | 2.921 | 2.794 | 4.991 | extracted core |
-| offset_fast | ≤ 4 mV | 2.142 | 2.142 | 2.139 | extracted core |
-| offset_economy | ≤ 4 mV | 1.235 | 1.231 | 1.236 | extracted core |
+| gain_fast | ≥ 40 dB | 46.48 | 48.33 | 44.25 | extracted core |
+| gain_economy | ≥ 40 dB | 51.61 | 52.67 | 47.02 | extracted core |
+| pm_fast | ≥ 60 deg | 76.94 | 77.75 | 76.19 | extracted core |
+| pm_economy | ≥ 60 deg | 76.57 | 77.51 | 80.22 | extracted core |
+| divider_pole_fast | ≥ 5 | 11.99 | 11.69 | 12.99 | extracted core |
+| divider_pole_economy | ≥ 5 | 9.641 | 10.36 | 12.05 | extracted core |
+| settle_fast | ≤ 60 us | 12.67 | 21.01 | 7.829 | extracted core |
+| settle_economy | ≤ 600 us | 101.9 | 183.2 | 59.58 | extracted core |
+| accuracy_fast | ≤ 20 mV | 5.475 | 4.868 | 6.737 | extracted core |
+| accuracy_economy | ≤ 20 mV | 2.799 | 2.912 | 3.733 | extracted core |
+| offset_fast | ≤ 4 mV | 2.102 | 2.09 | 2.115 | extracted core |
+| offset_economy | ≤ 4 mV | 1.154 | 1.145 | 1.199 | extracted core |
 | mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
-| supply_economy | ≤ 9 uA | 6.119 | — | — | extracted core |
-| supply_fast | ≤ 66 uA | 54.87 | — | — | extracted core |
+| supply_economy | ≤ 9 uA | 5.482 | — | — | extracted core |
+| supply_fast | ≤ 66 uA | 52.01 | — | — | extracted core |
 | startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | extracted core |
-| function | ≤ 20 mV | 2.662 | 3.375 | 3.584 | extracted core |
-| function_typical | ≤ 20 mV | 5.116 | — | — | extracted core |
-| model_settling | ≤ 15 % | 2.18 | 2.537 | 3.02 | model |
-| gain_economy_typical (stretch) | ≥ 50 dB | 47.76 | — | — | extracted core |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 103.5 | 97.95 | 111.2 | extracted core |
-| tail_ratio | 9 to 11 | 10.29 | 10.15 | 9.798 | extracted core |
-| tail_ratio_mismatch | 9 to 11 | 10.6 | 10.52 | 9.612 | extracted core |
+| function | ≤ 20 mV | 2.984 | 3.347 | 2.468 | extracted core |
+| function_typical | ≤ 20 mV | 4.807 | — | — | extracted core |
+| model_settling | ≤ 15 % | 2.628 | 4.466 | 3.176 | model |
+| gain_economy_typical (stretch) | ≥ 50 dB | 51.61 | — | — | extracted core |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 105.2 | 99.49 | 113.1 | extracted core |
+| tail_ratio | 9 to 11 | 10.28 | 10.14 | 9.798 | extracted core |
+| tail_ratio_mismatch | 9 to 11 | 10.57 | 10.49 | 9.583 | extracted core |
 | startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | extracted core |
 | start_idle | ≤ 1 nA | 0.0003163 | 9.47e-08 | 0.1928 | extracted core |
 | start_release | ≥ 1 | — | 1 | — | extracted core |
-| overshoot_fast | ≤ 8.8 % | 9.125e-07 | 1.215e-06 | 0.01077 | extracted core |
-| overshoot_economy | ≤ 8.8 % | 5.75e-06 | 7.863e-06 | 6.989e-06 | extracted core |
-| divider_pole_fast_ends | ≥ 5 | 11.68 | 10.8 | 13.58 | extracted core |
-| divider_pole_economy_ends | ≥ 5 | 7.847 | 8.316 | 9.26 | extracted core |
-| gain_fast_ends | ≥ 40 dB | 40.94 | 41.98 | 39.02 | extracted core |
-| gain_economy_ends | ≥ 40 dB | 44.62 | 45.46 | 40.94 | extracted core |
-| headroom_m9_fast | ≥ 30 mV | 74.4 | 99.19 | 33.74 | extracted core |
-| headroom_m10_fast | ≥ 30 mV | 111.5 | 150.4 | 49.9 | extracted core |
-| headroom_tail_fast | ≥ 30 mV | 80.9 | 75.19 | 61.05 | extracted core |
-| headroom_m9_economy | ≥ 30 mV | 92.87 | 109.7 | 70.88 | extracted core |
-| headroom_m10_economy | ≥ 30 mV | 167.4 | 188.6 | 135.2 | extracted core |
-| headroom_tail_economy | ≥ 30 mV | 201.9 | 165 | 233.2 | extracted core |
+| overshoot_fast | ≤ 8.8 % | 1.212e-06 | 2.318e-06 | 0.004703 | extracted core |
+| overshoot_economy | ≤ 8.8 % | 8.245e-06 | 6.932e-06 | 7.675e-06 | extracted core |
+| divider_pole_fast_ends | ≥ 5 | 11.81 | 11.65 | 12.83 | extracted core |
+| divider_pole_economy_ends | ≥ 5 | 9.624 | 10.45 | 11.98 | extracted core |
+| gain_fast_ends | ≥ 40 dB | 43.73 | 46.6 | 40.71 | extracted core |
+| gain_economy_ends | ≥ 40 dB | 48.91 | 51.18 | 43.1 | extracted core |
+| headroom_m9_fast | ≥ 30 mV | 57.89 | 71.19 | 31.47 | extracted core |
+| headroom_m10_fast | ≥ 30 mV | 117.1 | 156.3 | 54.26 | extracted core |
+| headroom_tail_fast | ≥ 30 mV | 81.06 | 75.22 | 61.47 | extracted core |
+| headroom_m9_economy | ≥ 30 mV | 65.35 | 74.53 | 49.9 | extracted core |
+| headroom_m10_economy | ≥ 30 mV | 170.4 | 190.8 | 140.1 | extracted core |
+| headroom_tail_economy | ≥ 30 mV | 202 | 165 | 233.3 | extracted core |
 
 <!-- end of results -->
 
-The table comes from `.ci/run` of commit db59975 in a fresh clone. Its
-`signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: the one failing
-item, the project's own `gain_fast_ends` (39.0 dB at the fast corner with VDD
-at 1.08 V, recorded as out of reach), is listed in `signoff/pending`, as is
-the unmet stretch row `gain_economy_typical`. That is not a sign-off. The
-model row `model_settling` is met at every corner (2.2% at tt, 2.5% at slow,
-3.0% at fast). The same run's `signoff run signoff/ncm_amplifier.toml` ended in
-`SIGNOFF PASS` for the drawn core alone (DRC, LVS, the core's gain rows and
-the planted layout fault). Every row at the crossings of the specification's
-ranges, outside CI, is in `doc/crossings.md`.
+The table comes from `.ci/run` of commit 58ffc38 in a fresh clone, with an
+empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF PASS`,
+with every row met at every corner, the stretch rows included. The model row
+`model_settling` reads 2.6% at tt, 4.5% at slow and 3.2% at fast. The same
+run's `signoff run signoff/ncm_amplifier.toml` ended in `SIGNOFF PASS` for
+the drawn core alone (DRC, LVS, the core's gain rows and the planted layout
+fault), with an area of 8968 µm². Every row at the crossings of the
+specification's ranges, outside CI, is in `doc/crossings.md`. Two figures
+there miss their rows and are listed in `signoff/pending`.
 
 ### balnest_heavy
 
 Every row of `signoff/balnest_heavy.toml` in the same form, from the same
-`.ci/run` of commit db59975, whose `signoff run signoff/balnest_heavy.toml`
-ended in `SIGNOFF PASS`. The amplifier of the variant was not drawn at that
-commit, so every row comes from its schematic, with estimated wire loads on
-its nets. The core is now drawn (`layout/ncm4_amplifier.tcl`), and
-`signoff/balnest_heavy.toml` simulates its extraction. The table below the
-generated one compares the two for the benches run so far.
+`.ci/run` of commit 58ffc38, whose `signoff run signoff/balnest_heavy.toml`
+ended in `SIGNOFF PASS`. The four-step core is drawn
+(`layout/ncm4_amplifier.tcl`), and every row whose bench holds it simulates
+its extraction. Its own `signoff run signoff/ncm4_amplifier.toml` ended in
+`SIGNOFF PASS` (DRC, LVS and the core's gain rows) with an area of
+16524 µm².
 
 <!-- heavy results: generated by scripts/results_table.py from the last sign-off run; do not edit -->
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| pm_fast | ≥ 60 deg | 81.33 | 81.93 | 80.35 | schematic |
-| pm_economy | ≥ 60 deg | 82.13 | 82.49 | 84.61 | schematic |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | schematic |
-| function | ≤ 20 mV | 1.073 | 1.312 | 1.638 | schematic |
-| function_typical | ≤ 20 mV | 1.815 | — | — | schematic |
-| model_settling | ≤ 15 % | 9.213 | 9.918 | 10.19 | model |
-| gain_fast | ≥ 40 dB | 54.72 | 56.81 | 51.06 | schematic |
-| gain_economy | ≥ 40 dB | 58.49 | 60.05 | 52.14 | schematic |
-| divider_pole_fast | ≥ 5 | 18.12 | 18.6 | 17.84 | schematic |
-| divider_pole_economy | ≥ 5 | 15.93 | 17.34 | 19.87 | schematic |
-| gain_fast_ends | ≥ 40 dB | 52.05 | 56.06 | 46.79 | schematic |
-| gain_economy_ends | ≥ 40 dB | 55.82 | 59.23 | 47.57 | schematic |
-| mirror_pole_nested_fast | ≥ 12 | 33.49 | 41.53 | 26.03 | schematic |
-| mirror_pole_last_fast | ≥ 10 | 19.53 | 19.39 | 18.28 | schematic |
-| mirror_pole_output_fast | ≥ 10 | 79.14 | 85.27 | 74.59 | schematic |
-| mirror_pole_nested_economy | ≥ 12 | 66.16 | 80.31 | 63.88 | schematic |
-| mirror_pole_last_economy | ≥ 10 | 17.02 | 16.1 | 28.24 | schematic |
-| mirror_pole_output_economy | ≥ 10 | 146.7 | 154.1 | 195.2 | schematic |
-| settle_fast | ≤ 120 us | 52.25 | 87.73 | 30.12 | schematic |
-| settle_economy | ≤ 1200 us | 448.2 | 793.7 | 255.1 | schematic |
-| overshoot_fast | ≤ 8.8 % | 1.104e-06 | 2.909e-06 | 1.812e-06 | schematic |
-| overshoot_economy | ≤ 8.8 % | 8.02e-06 | 3.507e-06 | 4.726e-06 | schematic |
-| accuracy_fast | ≤ 20 mV | 2.087 | 1.93 | 2.492 | schematic |
-| accuracy_economy | ≤ 20 mV | 1.207 | 1.264 | 1.977 | schematic |
-| headroom_out_fast | ≥ 30 mV | 48.37 | 49.43 | 36.31 | schematic |
-| headroom_pout_fast | ≥ 30 mV | 147 | 176.4 | 98.59 | schematic |
-| headroom_tail_fast | ≥ 30 mV | 117.4 | 104.3 | 109.2 | schematic |
-| headroom_out_economy | ≥ 30 mV | 53.39 | 51.52 | 45.39 | schematic |
-| headroom_pout_economy | ≥ 30 mV | 175 | 193.1 | 148.8 | schematic |
-| headroom_tail_economy | ≥ 30 mV | 227.3 | 187 | 263.2 | schematic |
-| offset_fast | ≤ 4 mV | 1.803 | 1.808 | 1.782 | schematic |
-| offset_economy | ≤ 4 mV | 0.7938 | 0.8133 | 0.7906 | schematic |
-| mirror_yield | ≥ 0.98 | — | 1 | — | schematic |
-| supply_economy | ≤ 9 uA | 5.777 | — | — | schematic |
-| supply_fast | ≤ 66 uA | 55.36 | — | — | schematic |
-| gain_economy_typical (stretch) | ≥ 50 dB | 58.49 | — | — | schematic |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 61.05 | 61.45 | 60.68 | schematic |
-| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | schematic |
+| pm_fast | ≥ 60 deg | 80.97 | 81.57 | 80.02 | extracted core |
+| pm_economy | ≥ 60 deg | 81.72 | 82.07 | 84.39 | extracted core |
+| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | extracted core |
+| function | ≤ 20 mV | 1.072 | 1.312 | 1.642 | extracted core |
+| function_typical | ≤ 20 mV | 1.814 | — | — | extracted core |
+| model_settling | ≤ 15 % | 8.99 | 9.967 | 10.42 | model |
+| gain_fast | ≥ 40 dB | 54.72 | 56.81 | 51.06 | extracted core |
+| gain_economy | ≥ 40 dB | 58.49 | 60.05 | 52.14 | extracted core |
+| divider_pole_fast | ≥ 5 | 19.25 | 19.87 | 18.77 | extracted core |
+| divider_pole_economy | ≥ 5 | 17.3 | 18.94 | 20.86 | extracted core |
+| gain_fast_ends | ≥ 40 dB | 52.05 | 56.06 | 46.79 | extracted core |
+| gain_economy_ends | ≥ 40 dB | 55.82 | 59.23 | 47.57 | extracted core |
+| mirror_pole_nested_fast | ≥ 12 | 28.6 | 34.71 | 22.91 | extracted core |
+| mirror_pole_last_fast | ≥ 10 | 18.93 | 18.64 | 17.99 | extracted core |
+| mirror_pole_output_fast | ≥ 10 | 75.58 | 80.91 | 71.68 | extracted core |
+| mirror_pole_nested_economy | ≥ 12 | 49.97 | 58.7 | 51.49 | extracted core |
+| mirror_pole_last_economy | ≥ 10 | 16.29 | 15.33 | 27.33 | extracted core |
+| mirror_pole_output_economy | ≥ 10 | 135.2 | 140.4 | 183.2 | extracted core |
+| settle_fast | ≤ 120 us | 51.8 | 87.12 | 29.63 | extracted core |
+| settle_economy | ≤ 1200 us | 447.8 | 793.1 | 254.6 | extracted core |
+| overshoot_fast | ≤ 8.8 % | 5.12e-06 | 3.21e-06 | 7.549e-06 | extracted core |
+| overshoot_economy | ≤ 8.8 % | 1.083e-05 | 1.002e-07 | 6.636e-06 | extracted core |
+| accuracy_fast | ≤ 20 mV | 2.086 | 1.93 | 2.49 | extracted core |
+| accuracy_economy | ≤ 20 mV | 1.203 | 1.262 | 1.998 | extracted core |
+| headroom_out_fast | ≥ 30 mV | 48.37 | 49.43 | 36.31 | extracted core |
+| headroom_pout_fast | ≥ 30 mV | 147 | 176.4 | 98.59 | extracted core |
+| headroom_tail_fast | ≥ 30 mV | 117.4 | 104.3 | 109.2 | extracted core |
+| headroom_out_economy | ≥ 30 mV | 53.4 | 51.52 | 45.41 | extracted core |
+| headroom_pout_economy | ≥ 30 mV | 175 | 193.1 | 148.8 | extracted core |
+| headroom_tail_economy | ≥ 30 mV | 227.3 | 187 | 263.2 | extracted core |
+| offset_fast | ≤ 4 mV | 1.863 | 1.872 | 1.849 | extracted core |
+| offset_economy | ≤ 4 mV | 0.7838 | 0.7894 | 0.8017 | extracted core |
+| mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
+| supply_economy | ≤ 9 uA | 5.777 | — | — | extracted core |
+| supply_fast | ≤ 66 uA | 55.36 | — | — | extracted core |
+| gain_economy_typical (stretch) | ≥ 50 dB | 58.49 | — | — | extracted core |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 61.05 | 61.45 | 60.68 | extracted core |
+| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | extracted core |
 
 <!-- end of heavy results -->
 
-The extracted core against its schematic, one bench at one corner each, from
-`signoff sim signoff/balnest_heavy.toml BENCH --corner CORNER` on commit
-b29c31c. The schematic figures are those of the table above. Gain,
-headroom, accuracy and supply do not move. The mirror poles fall, most of all
-the nested ones in economy (66.2 to 50.0 at tt), because each mirror node
-carries 66 fF to 158 fF of extracted wiring in place of the 2 fF to 8 fF
-estimates, but every one stays well above its limit. The offset and yield
-figures come from two mismatch samples only, which cannot judge a sigma or a
-yield, so their rows wait for the next whole sign-off run.
+Against the schematic with estimated wire loads (the `.ci/run` of commit
+db59975), the extracted core moves only its mirror poles, since each mirror
+node carries 66 fF to 158 fF of drawn wiring where the estimates held 2 fF
+to 8 fF. The worst pole ratios over the corners move as below, and the phase
+margins fall by under half a degree. The divider pole ratios rise by 5% to
+9%, and gain, headroom, accuracy, settling and supply move by about 1% or
+less.
 
-| Row | Limit | Corner | Schematic | Extracted core |
-|---|---|---|---|---|
-| pm_fast | ≥ 60 deg | tt | 81.33 | 80.97 |
-| pm_economy | ≥ 60 deg | tt | 82.13 | 81.72 |
-| gain_fast | ≥ 40 dB | tt | 54.72 | 54.72 |
-| gain_economy | ≥ 40 dB | tt | 58.49 | 58.49 |
-| divider_pole_fast | ≥ 5 | tt | 18.12 | 19.25 |
-| divider_pole_economy | ≥ 5 | tt | 15.93 | 17.30 |
-| gain_fast_ends | ≥ 40 dB | tt | 52.05 | 52.05 |
-| gain_economy_ends | ≥ 40 dB | tt | 55.82 | 55.82 |
-| mirror_pole_nested_fast | ≥ 12 | tt | 33.49 | 28.60 |
-| mirror_pole_last_fast | ≥ 10 | tt | 19.53 | 18.93 |
-| mirror_pole_output_fast | ≥ 10 | tt | 79.14 | 75.58 |
-| mirror_pole_nested_economy | ≥ 12 | tt | 66.16 | 49.97 |
-| mirror_pole_last_economy | ≥ 10 | tt | 17.02 | 16.29 |
-| mirror_pole_output_economy | ≥ 10 | tt | 146.7 | 135.2 |
-| accuracy_fast | ≤ 20 mV | fast | 2.492 | 2.490 |
-| accuracy_economy | ≤ 20 mV | fast | 1.977 | 1.998 |
-| headroom_out_fast | ≥ 30 mV | fast | 36.31 | 36.31 |
-| headroom_pout_fast | ≥ 30 mV | fast | 98.59 | 98.59 |
-| headroom_tail_fast | ≥ 30 mV | fast | 109.2 | 109.2 |
-| headroom_out_economy | ≥ 30 mV | fast | 45.39 | 45.41 |
-| headroom_pout_economy | ≥ 30 mV | fast | 148.8 | 148.8 |
-| headroom_tail_economy | ≥ 30 mV | fast | 263.2 | 263.2 |
-| supply_economy | ≤ 9 uA | tt | 5.777 | 5.777 |
-| supply_fast | ≤ 66 uA | tt | 55.36 | 55.36 |
-| mirror_yield | ≥ 0.98 | slow | 1 of 100 samples | 1 of 2 samples |
-| offset_fast | ≤ 4 mV | tt | 1.803 over 50 samples | 3.17 over 2 samples |
-| offset_economy | ≤ 4 mV | tt | 0.7938 over 50 samples | 0.671 over 2 samples |
-
-The core alone, `signoff run signoff/ncm4_amplifier.toml` on the same commit,
-ended in `SIGNOFF PASS` with zero DRC errors in the kit's deck, an LVS match,
-an area of 16524 µm² and an open-loop gain as a buffer of 51.0 dB (fast) and
-51.7 dB (economy) at its worst corner.
+| Row | Limit | Schematic, db59975 | Extracted, 58ffc38 |
+|---|---|---|---|
+| mirror_pole_nested_fast | ≥ 12 | 26.03 | 22.91 |
+| mirror_pole_nested_economy | ≥ 12 | 63.88 | 49.97 |
+| mirror_pole_last_fast | ≥ 10 | 18.28 | 17.99 |
+| mirror_pole_last_economy | ≥ 10 | 16.1 | 15.33 |
+| mirror_pole_output_fast | ≥ 10 | 74.59 | 71.68 |
+| mirror_pole_output_economy | ≥ 10 | 146.7 | 135.2 |
+| pm_fast | ≥ 60 deg | 80.35 | 80.02 |
+| pm_economy | ≥ 60 deg | 82.13 | 81.72 |
 
 ![The drawn four-step amplifier core](doc/ncm4_amplifier_layout.png)
 
