@@ -18,11 +18,14 @@ cw_range_pin range 0 20f
 
 * Buffer under test, wired as balnest, with the reference and mirrors on a metered supply
 vblock vdd vdd_block 0
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_en_open vdd_open en_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xref vdd_block 0 vbn beta_multiplier
-xmir vdd_block 0 vbn range vbt bias_mirrors
+xref vdd_block 0 vbn en beta_multiplier
+xmir vdd_block 0 vbn range vbt en bias_mirrors
 xamp vdd 0 in_buffer fb out vbt ncm_amplifier
-xdiv out fb vdd 0 range feedback_divider
+xdiv out fb vdd 0 range en feedback_divider
 cl out 0 {cload}
 cw_vbn vbn 0 2f
 cw_vbt vbt 0 5f
@@ -31,10 +34,10 @@ cw_out out 0 10f
 
 * Buffer with its RANGE pin left open
 xrsource_open in in_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xref_open vdd_open 0 vbn_open beta_multiplier
-xmir_open vdd_open 0 vbn_open range_open vbt_open bias_mirrors
+xref_open vdd_open 0 vbn_open en_open beta_multiplier
+xmir_open vdd_open 0 vbn_open range_open vbt_open en_open bias_mirrors
 xamp_open vdd_open 0 in_open fb_open out_open vbt_open ncm_amplifier
-xdiv_open out_open fb_open vdd_open 0 range_open feedback_divider
+xdiv_open out_open fb_open vdd_open 0 range_open en_open feedback_divider
 cl_open out_open 0 {cload}
 cw_vbn_open vbn_open 0 2f
 cw_vbt_open vbt_open 0 5f

@@ -10,7 +10,9 @@ vrange range_source 0 dc {range_level*vdd} pwl(0 0 20u 0 21u {vdd})
 xrrange range_source range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * divider under test
-x1 out fb vdd 0 range feedback_divider
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+x1 out fb vdd 0 range en feedback_divider
 
 * amplifier gates and test current
 cload fb 0 0.2p

@@ -9,8 +9,10 @@ vrange rangesource 0 pwl(0 0 1400u 0 1401u {vdd})
 xrrange rangesource range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * buffer and load
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer vdd 0 in_buffer out range balnest
+xbuffer vdd 0 in_buffer out range en balnest
 cl out 0 {cload}
 
 .control

@@ -8,10 +8,12 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * reference and mirrors in each range, loaded by the fourteen tail gates
-xreference_economy vdd 0 vbn_economy beta_multiplier
-xbias_economy vdd 0 vbn_economy range_economy vbt_economy bias_mirrors
-xreference_fast vdd 0 vbn_fast beta_multiplier
-xbias_fast vdd 0 vbn_fast range_fast vbt_fast bias_mirrors
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xreference_economy vdd 0 vbn_economy en beta_multiplier
+xbias_economy vdd 0 vbn_economy range_economy vbt_economy en bias_mirrors
+xreference_fast vdd 0 vbn_fast en beta_multiplier
+xbias_fast vdd 0 vbn_fast range_fast vbt_fast en bias_mirrors
 
 * Replica tail units with their drains where the tails sit at IN = 0.3 V
 vtail tail 0 {min(tail_level, vdd - 0.3)}

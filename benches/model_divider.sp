@@ -8,10 +8,12 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * one divider in each range, OUT held, FB free for a test current
-xdivider_economy out_economy fb_economy vdd 0 range_economy feedback_divider
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xdivider_economy out_economy fb_economy vdd 0 range_economy en feedback_divider
 vout_economy out_economy 0 dc {level} ac 0
 iinj_economy 0 fb_economy dc 0 ac 1
-xdivider_fast out_fast fb_fast vdd 0 range_fast feedback_divider
+xdivider_fast out_fast fb_fast vdd 0 range_fast en feedback_divider
 vout_fast out_fast 0 dc {level} ac 0
 iinj_fast 0 fb_fast dc 0 ac 1
 

@@ -9,8 +9,10 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * The kit resistor stands for the DAC's source and adds its own 13 nV/rtHz, because it cannot be silenced.
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xfast vdd 0 in_fast out range_fast balnest
+xfast vdd 0 in_fast out range_fast en balnest
 cl out 0 {cload}
 
 .control

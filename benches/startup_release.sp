@@ -7,9 +7,11 @@
 * Reference loaded by the whole buffer in the fast range
 vsup vdd 0 {vdd}
 vin in 0 0.3
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrrange range vdd 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer vdd 0 in_buffer out range balnest
+xbuffer vdd 0 in_buffer out range en balnest
 cl out 0 {cload}
 
 * Start from the zero-current state
@@ -25,7 +27,7 @@ cl out 0 {cload}
 .ic v(xbuffer.xreference.detect)={ic_detect}
 
 * Zero-current state held by force, for the start-up's own nodes
-xref_stuck vdd 0 vbn_stuck beta_multiplier
+xref_stuck vdd 0 vbn_stuck en beta_multiplier
 vstuck vbn_stuck 0 0
 
 .control

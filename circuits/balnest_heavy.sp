@@ -1,9 +1,9 @@
 * balnest_heavy bias buffer
-.subckt balnest_heavy VDD VSS IN OUT RANGE
-xreference VDD VSS VBN beta_multiplier
-xbias VDD VSS VBN RANGE VBT bias_mirrors
+.subckt balnest_heavy VDD VSS IN OUT RANGE EN
+xreference VDD VSS VBN EN beta_multiplier
+xbias VDD VSS VBN RANGE VBT EN bias_mirrors
 xamplifier VDD VSS IN FB OUT VBT ncm4_amplifier
-xdivider OUT FB VDD VSS RANGE feedback_divider
+xdivider OUT FB VDD VSS RANGE EN feedback_divider
 
 * wire load estimates for the nets between the blocks
 cw_vbn VBN VSS 2f     $ short run from the reference to the mirrors

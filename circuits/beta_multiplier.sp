@@ -1,5 +1,5 @@
 * beta multiplier reference
-.subckt beta_multiplier VDD VSS VBN
+.subckt beta_multiplier VDD VSS VBN EN
 
 * Mirror the core current
 xp_diode vbp vbp VDD VDD sg13_lv_pmos w=4u l=4u    $ long for low drain conductance

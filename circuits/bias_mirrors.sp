@@ -1,5 +1,5 @@
 * range-switched bias mirrors
-.subckt bias_mirrors VDD VSS VBN RANGE VBT
+.subckt bias_mirrors VDD VSS VBN RANGE VBT EN
 
 * Hold an open RANGE pin low
 * The pull-down gate sits at VBN, so it sinks a fraction of the reference current and never a full strong-inversion current.

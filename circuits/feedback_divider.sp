@@ -1,6 +1,6 @@
 * feedback divider
 
-.subckt feedback_divider OUT FB VDD VSS RANGE
+.subckt feedback_divider OUT FB VDD VSS RANGE EN
 
 * economy upper leg
 xrt1 OUT t1 VSS rhigh w=0.5u l=25.65u b=0 $ unit of 83.3 kOhm

@@ -35,7 +35,7 @@ def check_netlist(path):
     if missing:
         raise CheckError(f"{path}: xschem could not find a symbol ({missing[0]}); "
                          f"is the xschem folder on XSCHEM_LIBRARY_PATH?")
-    if not re.search(r"^x\S*( \S+){5} balnest\s*$", text, re.MULTILINE | re.IGNORECASE):
+    if not re.search(r"^x\S*( \S+){6} balnest\s*$", text, re.MULTILINE | re.IGNORECASE):
         raise CheckError(f"{path}: no instance of balnest")
     for circuit in CIRCUITS:
         if not re.search(rf"^\.include \S*circuits/{circuit}\.sp\s*$", text, re.MULTILINE):

@@ -20,7 +20,7 @@ error_before_step_mv = 0.0985
 
 NETLIST = """** sch_path: xschem/balnest_tb.sch
 Vsupply VDD GND pwl(0 0 10u 1.2)
-xbuffer VDD GND IN OUT RANGE balnest
+xbuffer VDD GND IN OUT RANGE EN balnest
 Cload OUT GND 1n m=1
 .include /project/circuits/balnest.sp
 .include /project/circuits/beta_multiplier.sp
@@ -134,7 +134,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_missing_symbol_fails(tmp_path):
-    text = NETLIST.replace("xbuffer VDD GND IN OUT RANGE balnest", "*  xbuffer -  balnest  IS MISSING !!!!")
+    text = NETLIST.replace("xbuffer VDD GND IN OUT RANGE EN balnest", "*  xbuffer -  balnest  IS MISSING !!!!")
     with pytest.raises(CheckError, match="could not find a symbol"):
         schematic_check.check_netlist(write_netlist(tmp_path, text))
 

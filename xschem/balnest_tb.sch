@@ -18,6 +18,9 @@ N 200 -140 200 -100 {lab=VDD}
 N 200 100 200 140 {lab=GND}
 N 0 -20 40 -20 {lab=IN}
 N 0 20 40 20 {lab=RANGE}
+N 0 50 40 50 {lab=EN}
+N -100 -110 -100 -30 {lab=VDD}
+N -100 30 -100 80 {lab=EN}
 N 360 0 460 0 {lab=OUT}
 N 460 0 460 10 {lab=OUT}
 N 460 70 460 140 {lab=GND}
@@ -54,6 +57,18 @@ C {devices/lab_pin.sym} 200 -140 0 0 {name=p7 lab=VDD}
 C {devices/gnd.sym} 200 140 0 0 {name=l3 lab=GND}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=p8 lab=IN}
 C {devices/lab_pin.sym} 0 20 0 0 {name=p9 lab=RANGE}
+C {devices/lab_pin.sym} 0 50 0 0 {name=p11 lab=EN}
+C {sg13g2_pr/rhigh.sym} -100 0 0 0 {name=Ren
+w=0.5e-6
+l=2.99e-6
+model=rhigh
+body=GND
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -100 -110 0 0 {name=p12 lab=VDD}
+C {devices/lab_pin.sym} -100 80 0 0 {name=p13 lab=EN}
 C {devices/capa.sym} 460 40 0 0 {name=Cload
 m=1
 value=1n

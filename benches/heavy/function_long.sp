@@ -13,8 +13,10 @@ vrange rangesource 0 pwl(0 0 10u {vdd} 3.9m {vdd} 3.901m 0 7.4m 0 7.401m {vdd})
 xrrange rangesource range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * buffer and load
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer vdd 0 in_buffer out range balnest_heavy
+xbuffer vdd 0 in_buffer out range en balnest_heavy
 cl out 0 {cload}
 
 .control

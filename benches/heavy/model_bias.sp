@@ -9,15 +9,17 @@ xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 
 
 * Reference and mirrors in each range, loaded by the four-step core itself
 * Both inputs sit at IN = 0.3 V and OUT is held at mid-output, so the tails sit where they do in the buffer.
-xreference_economy vdd 0 vbn_economy beta_multiplier
-xbias_economy vdd 0 vbn_economy range_economy vbt_economy bias_mirrors
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xreference_economy vdd 0 vbn_economy en beta_multiplier
+xbias_economy vdd 0 vbn_economy range_economy vbt_economy en bias_mirrors
 xamplifier_economy vdd 0 in_economy in_economy out_economy vbt_economy ncm4_amplifier
 vin_economy in_economy 0 {level/2}
 vout_economy out_economy 0 {level}
 
 * the same in the fast range
-xreference_fast vdd 0 vbn_fast beta_multiplier
-xbias_fast vdd 0 vbn_fast range_fast vbt_fast bias_mirrors
+xreference_fast vdd 0 vbn_fast en beta_multiplier
+xbias_fast vdd 0 vbn_fast range_fast vbt_fast en bias_mirrors
 xamplifier_fast vdd 0 in_fast in_fast out_fast vbt_fast ncm4_amplifier
 vin_fast in_fast 0 {level/2}
 vout_fast out_fast 0 {level}

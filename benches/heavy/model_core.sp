@@ -8,8 +8,10 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * economy core with its bias, OUT held at the level
-xreference_economy vdd 0 vbn_economy beta_multiplier
-xbias_economy vdd 0 vbn_economy range_economy vbt_economy bias_mirrors
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xreference_economy vdd 0 vbn_economy en beta_multiplier
+xbias_economy vdd 0 vbn_economy range_economy vbt_economy en bias_mirrors
 xamplifier_economy vdd 0 inp_economy inn_economy out_economy vbt_economy ncm4_amplifier
 vinp_economy inp_economy 0 dc {level/2}
 vinn_economy inn_economy 0 dc {level/2} ac 1
@@ -17,8 +19,8 @@ vout_economy out_economy 0 dc {level} ac 0
 hsense_economy sense_economy 0 vout_economy 1
 
 * fast core, the same
-xreference_fast vdd 0 vbn_fast beta_multiplier
-xbias_fast vdd 0 vbn_fast range_fast vbt_fast bias_mirrors
+xreference_fast vdd 0 vbn_fast en beta_multiplier
+xbias_fast vdd 0 vbn_fast range_fast vbt_fast en bias_mirrors
 xamplifier_fast vdd 0 inp_fast inn_fast out_fast vbt_fast ncm4_amplifier
 vinp_fast inp_fast 0 dc {level/2}
 vinn_fast inn_fast 0 dc {level/2} ac 1

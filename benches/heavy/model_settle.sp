@@ -8,8 +8,10 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * the buffer
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xfast vdd 0 in_fast out_fast range_fast balnest_heavy
+xfast vdd 0 in_fast out_fast range_fast en balnest_heavy
 cl_fast out_fast 0 {cload}
 
 .control

@@ -10,11 +10,13 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * one buffer in each range
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource_economy in in_economy 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xeconomy vdd 0 in_economy out_economy range_economy balnest_heavy
+xeconomy vdd 0 in_economy out_economy range_economy en balnest_heavy
 cl_economy out_economy 0 {cload}
 xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xfast vdd 0 in_fast out_fast range_fast balnest_heavy
+xfast vdd 0 in_fast out_fast range_fast en balnest_heavy
 cl_fast out_fast 0 {cload}
 
 .control

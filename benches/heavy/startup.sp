@@ -12,21 +12,25 @@ vin in 0 0.3
 * bias mirrors and the four-step amplifier as their loads.
 
 * 1 us ramp
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en_fast vdd_fast en_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_en_slow vdd_slow en_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_en_held vdd_held en_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrrange_fast range_fast vdd_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer_fast vdd_fast 0 in_fast out_fast range_fast balnest_heavy
+xbuffer_fast vdd_fast 0 in_fast out_fast range_fast en_fast balnest_heavy
 cl_fast out_fast 0 {cload}
 
 * 1 ms ramp
 xrsource_slow in in_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrrange_slow range_slow vdd_slow 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer_slow vdd_slow 0 in_slow out_slow range_slow balnest_heavy
+xbuffer_slow vdd_slow 0 in_slow out_slow range_slow en_slow balnest_heavy
 cl_slow out_slow 0 {cload}
 
 * held supply, started from the zero-current state
 xrsource_held in in_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrrange_held range_held vdd_held 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer_held vdd_held 0 in_held out_held range_held balnest_heavy
+xbuffer_held vdd_held 0 in_held out_held range_held en_held balnest_heavy
 cl_held out_held 0 {cload}
 .ic v(xbuffer_held.xreference.vbp)={vdd} v(xbuffer_held.vbn)=0 v(xbuffer_held.xreference.src)=0
 .ic v(xbuffer_held.vbt)={vdd} v(xbuffer_held.xbias.fast)=0 v(range_held)={vdd}
@@ -44,7 +48,7 @@ cl_held out_held 0 {cload}
 
 * zero-current state held by force at full supply
 * VBN is tied to VSS, so the operating point shows where the start-up sits and what it drives into VBN.
-xref_stuck vdd_held 0 vbn_stuck beta_multiplier
+xref_stuck vdd_held 0 vbn_stuck en_held beta_multiplier
 vstuck vbn_stuck 0 0
 
 .control

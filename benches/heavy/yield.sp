@@ -12,10 +12,12 @@ vrange rangehigh 0 {vdd}
 xrrange_fast rangehigh range_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
 * economy buffer, probed at the FB gate
-xreference_economy vdd 0 vbn_economy beta_multiplier
-xbias_economy vdd 0 vbn_economy range_economy vbt_economy bias_mirrors
+* EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
+xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xreference_economy vdd 0 vbn_economy en beta_multiplier
+xbias_economy vdd 0 vbn_economy range_economy vbt_economy en bias_mirrors
 xamplifier_economy vdd 0 inp_economy inn_economy out_economy vbt_economy ncm4_amplifier
-xdivider_economy out_economy fb_economy vdd 0 range_economy feedback_divider
+xdivider_economy out_economy fb_economy vdd 0 range_economy en feedback_divider
 cl_economy out_economy 0 {cload}
 vinjfb_economy inn_economy fb_economy dc 0 ac 1
 cw_vbn_economy vbn_economy 0 2f
@@ -24,10 +26,10 @@ cw_fb_economy fb_economy 0 3f
 cw_out_economy out_economy 0 15f
 
 * fast buffer, the same
-xreference_fast vdd 0 vbn_fast beta_multiplier
-xbias_fast vdd 0 vbn_fast range_fast vbt_fast bias_mirrors
+xreference_fast vdd 0 vbn_fast en beta_multiplier
+xbias_fast vdd 0 vbn_fast range_fast vbt_fast en bias_mirrors
 xamplifier_fast vdd 0 inp_fast inn_fast out_fast vbt_fast ncm4_amplifier
-xdivider_fast out_fast fb_fast vdd 0 range_fast feedback_divider
+xdivider_fast out_fast fb_fast vdd 0 range_fast en feedback_divider
 cl_fast out_fast 0 {cload}
 vinjfb_fast inn_fast fb_fast dc 0 ac 1
 cw_vbn_fast vbn_fast 0 2f

@@ -1,12 +1,12 @@
 * model deck stand-in cells with known answers
 
 * reference of fixed gate voltage
-.subckt beta_multiplier VDD VSS VBN
+.subckt beta_multiplier VDD VSS VBN EN
 vbn VBN VSS 0.3
 .ends beta_multiplier
 
 * one tail-unit diode fed 1 uA in economy and 10 uA in fast
-.subckt bias_mirrors VDD VSS VBN RANGE VBT
+.subckt bias_mirrors VDD VSS VBN RANGE VBT EN
 bunit VBT VSS i = v(RANGE, VSS) > 0.6 ? 10u : 1u
 xp_diode VBT VBT VDD VDD sg13_lv_pmos w=8u l=2u
 .ends bias_mirrors
@@ -36,7 +36,7 @@ xm3_r3 VSS VBT VDD VDD sg13_lv_pmos w=4u l=0.6u
 .ends ncm_amplifier
 
 * divider of 1 MOhm over 3 MOhm in economy, a tenth of both in fast, 50 fF on FB
-.subckt feedback_divider OUT FB VDD VSS RANGE
+.subckt feedback_divider OUT FB VDD VSS RANGE EN
 rupper OUT FB 1meg
 rlower FB VSS 3meg
 cfb FB VSS 50f
