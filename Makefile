@@ -1,18 +1,23 @@
 # balnest build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records clean
+.PHONY: kit setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records clean
 
 # install the Python packages into a local environment
 setup:
 	bash scripts/setup.sh
 
-# whole buffer at the typical corner, OUT against 2*IN
+# both buffers at the typical corner, OUT against 2*IN
 demo: layout
-	signoff sim signoff/balnest.toml transfer --corner tt
-	@grep -E '^(in|outside:) ' build/signoff/balnest.sim.transfer/spec/transfer/tt/run.log
+	@for buffer in balnest balnest_heavy; do \
+	  echo "== $$buffer, OUT against twice IN"; \
+	  signoff sim signoff/$$buffer.toml transfer --corner tt --out build/demo/$$buffer > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }; \
+	  grep -E '^(in|outside:) ' build/demo/$$buffer/spec/transfer/tt/run.log || exit 1; \
+	done
 
 # project tests, then sign-off on every configuration
 test: unit rules schematic-check signoff
@@ -40,7 +45,12 @@ sim: layout
 CORES := ncm_amplifier ncm4_amplifier
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
-gds:
+
+# stop early, and by name, where the kit is not at PDK_ROOT
+kit:
+	@test -f $(MAGICRC) || { echo "make: no IHP SG13G2 kit at PDK_ROOT=$(PDK_ROOT) ($(MAGICRC) is missing); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
+
+gds: kit
 	@for core in $(CORES); do \
 	  rm -f build/gds/$$core.gds; \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$core.tcl < /dev/null && test -s build/gds/$$core.gds || exit 1; \

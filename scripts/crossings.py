@@ -11,6 +11,8 @@ from results_table import TableError
 CONFIG = "signoff/balnest.toml"
 HEAVY_CONFIG = "signoff/balnest_heavy.toml"
 DOCUMENT = "doc/crossings.md"
+STATUS = "exit_status.txt"
+SWITCHING_LIMIT_MV = 20
 
 # Corners that the three sign-off corners do not reach
 CROSSINGS = [
@@ -28,6 +30,8 @@ CROSSINGS = [
      "why": "fast NMOS, slow PMOS, hot, low supply"},
     {"name": "ff_wcs", "process": "ff", "vdd": 1.32, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs",
      "why": "fast transistors against high resistors"},
+    {"name": "slow_hot", "process": "ss", "vdd": 1.08, "temp": 85, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+     "why": "slow and hot at the low supply end, where the output stacks have the least headroom"},
     {"name": "ss_bcs", "process": "ss", "vdd": 1.08, "temp": -20, "res": "bcs", "cap": "bcs", "hbt": "bcs",
      "why": "slow transistors against low resistors"},
 ]
@@ -140,7 +144,14 @@ def switching_section(figures):
         "|---|---|" + "---|" * len(SWITCHING_CORNERS),
     ]
     for (buffer, load), by_corner in figures.items():
-        cells = [f"{by_corner[corner]:.3g} mV" if corner in by_corner else "—" for corner in SWITCHING_CORNERS]
+        cells = []
+        for corner in SWITCHING_CORNERS:
+            if corner not in by_corner:
+                cells.append("failed")
+            elif by_corner[corner] > SWITCHING_LIMIT_MV:
+                cells.append(f"**{by_corner[corner]:.3g} mV** (miss)")
+            else:
+                cells.append(f"{by_corner[corner]:.3g} mV")
         lines.append(f"| {buffer} | {load} | " + " | ".join(cells) + " |")
     lines.append("")
     return "\n".join(lines)
@@ -155,8 +166,9 @@ def document(sections, crossings, revision):
         "These are the worst figures of the rows at the crossings of the specification's ranges that the "
         "sign-off corners do not reach, without mismatch. The blocks other than the amplifier core are "
         f"simulated from their schematics. They were written by `make crossings` at commit {revision}. "
-        "A bold figure misses its row's limit, and a dash marks a crossing where the row's bench gave no "
-        "figure, because it failed there (its run log under build/crossings names why). The mismatch rows "
+        "A bold figure misses its row's limit. A cell reads failed where the row's bench ran at that crossing "
+        "and gave no figure (its run log under build/crossings names why), and a dash only where the row does "
+        "not run there. The mismatch rows "
         "(offset and yield), the rows that run at the typical corner alone and the rows of benches that do "
         "not run at the crossings are left out.",
         "",
@@ -182,17 +194,35 @@ def read_switching(values_path, config, corners=SWITCHING_CORNERS):
     return figures
 
 
+def read_status(out):
+    """The exit status that signoff sim left in out, recorded by run."""
+    path = os.path.join(out, STATUS)
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no record of the run's exit status (has `make crossings` run?)")
+    with open(path) as handle:
+        text = handle.read().strip()
+    try:
+        return int(text)
+    except ValueError:
+        raise TableError(f"{path}: unreadable exit status {text!r}") from None
+
+
 def run(config, benches, corners, out, jobs, reuse=False):
     """signoff sim of some benches at some corners; the values it leaves, and whether every row held."""
+    values_path = os.path.join(out, "spec", "values.csv")
     if reuse:
-        return os.path.join(out, "spec", "values.csv"), True
-    print(f"crossings.py: running {len(benches)} benches of {config} at {len(corners)} corners", flush=True)
-    result = subprocess.run(["signoff", "sim", config, *benches, "--corner", ",".join(corners),
-                             "--samples", "0", "-j", str(jobs), "--out", out])
-    if result.returncode != 0:
-        print(f"crossings.py: signoff sim of {config} exited {result.returncode}, because a row missed or a bench "
+        status = read_status(out)
+    else:
+        print(f"crossings.py: running {len(benches)} benches of {config} at {len(corners)} corners", flush=True)
+        os.makedirs(out, exist_ok=True)
+        status = subprocess.run(["signoff", "sim", config, *benches, "--corner", ",".join(corners),
+                                 "--samples", "0", "-j", str(jobs), "--out", out]).returncode
+        with open(os.path.join(out, STATUS), "w") as handle:
+            handle.write(f"{status}\n")
+    if status != 0:
+        print(f"crossings.py: signoff sim of {config} exited {status}, because a row missed or a bench "
               "failed; the table shows which", file=sys.stderr)
-    return os.path.join(out, "spec", "values.csv"), result.returncode == 0
+    return values_path, status == 0
 
 
 def run_commit(out, reuse):

@@ -160,6 +160,11 @@ def limit_text(row):
     return f"≤ {row['max']:g}{unit}"
 
 
+def runs_at(row, corner):
+    """Whether a row runs at a corner: at every corner unless it lists its own."""
+    return corner in row.get("corners", [corner])
+
+
 def table(rows, values, corners=CORNERS, mark_misses=False, drawn=frozenset(), modelled=frozenset()):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |", "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
@@ -168,7 +173,7 @@ def table(rows, values, corners=CORNERS, mark_misses=False, drawn=frozenset(), m
         for corner in corners:
             numbers = [value[2] for value in mine if value[1] == corner]
             if not numbers:
-                cells.append("—")
+                cells.append("failed" if runs_at(row, corner) else "—")
                 continue
             figure = worst(row, numbers)
             miss = mark_misses and not meets(row, figure)

@@ -103,7 +103,15 @@ def test_the_switching_figures_go_by_buffer_load_and_corner(tmp_path):
     assert figures == {("balnest_heavy", "1n"): {"slow": 5.6, "fast": 6.5}, ("balnest_heavy", "100n"): {"slow": 3.1}}
     text = crossings.switching_section(figures)
     assert "| balnest_heavy | 1n | 5.6 mV | 6.5 mV |" in text
-    assert "| balnest_heavy | 100n | 3.1 mV | — |" in text
+    assert "| balnest_heavy | 100n | 3.1 mV | failed |" in text
+
+
+@pytest.mark.parametrize("slow, fast", [(27.0, 6.5), (6.5, 27.0)])
+def test_a_switching_miss_is_marked_at_either_corner(slow, fast):
+    text = crossings.switching_section({("balnest", "10n"): {"slow": slow, "fast": fast}})
+    line = next(line for line in text.splitlines() if line.startswith("| balnest | 10n "))
+    assert line.count("**27 mV** (miss)") == 1 and line.count("6.5 mV") == 1
+    assert line.index("27") < line.index("6.5") if slow > fast else line.index("6.5") < line.index("27")
 
 
 def test_switching_values_without_a_load_or_a_figure_fail(tmp_path):
@@ -123,3 +131,42 @@ def test_a_reused_run_names_the_commit_it_was_made_at(tmp_path):
         handle.write("\n")
     with pytest.raises(TableError, match="empty"):
         crossings.run_commit(str(tmp_path), reuse=True)
+
+
+def write_status(folder, text):
+    with open(os.path.join(folder, crossings.STATUS), "w") as handle:
+        handle.write(text)
+
+
+def test_a_reused_run_keeps_its_exit_status(tmp_path):
+    write_status(tmp_path, "0\n")
+    assert crossings.run("x.toml", ["loop"], NAMES, str(tmp_path), 1, reuse=True)[1] is True
+    write_status(tmp_path, "1\n")
+    assert crossings.run("x.toml", ["loop"], NAMES, str(tmp_path), 1, reuse=True)[1] is False
+
+
+def test_a_reused_run_without_a_readable_status_fails(tmp_path):
+    with pytest.raises(TableError, match="no record of the run's exit status"):
+        crossings.run("x.toml", ["loop"], NAMES, str(tmp_path), 1, reuse=True)
+    write_status(tmp_path, "passed\n")
+    with pytest.raises(TableError, match="unreadable exit status"):
+        crossings.run("x.toml", ["loop"], NAMES, str(tmp_path), 1, reuse=True)
+
+
+def test_a_failed_reused_run_makes_the_script_fail(tmp_path, monkeypatch):
+    out = str(tmp_path / "runs")
+    os.makedirs(out)
+    with open(os.path.join(out, "commit.txt"), "w") as handle:
+        handle.write("abc1234\n")
+    calls = []
+
+    def reused(config, benches, corners, folder, jobs, reuse=False):
+        calls.append(folder)
+        return os.path.join(folder, "values.csv"), not folder.endswith("balnest_heavy")
+
+    monkeypatch.setattr(crossings, "run", reused)
+    monkeypatch.setattr(crossings, "DOCUMENT", str(tmp_path / "crossings.md"))
+    monkeypatch.setattr(crossings.results_table, "read_values", lambda path, names: [])
+    monkeypatch.setattr(crossings, "read_switching", lambda path, config: {("b", "1n"): {"slow": 1.0, "fast": 1.0}})
+    assert crossings.main(["crossings.py", "--reuse", "--out", out]) == 1
+    assert len(calls) == 4 and os.path.isfile(tmp_path / "crossings.md")

@@ -29,7 +29,7 @@ def test_a_lower_limit_takes_the_smallest_in_either_order(tmp_path, first, secon
     path = write_values(tmp_path, [f"gain,tt cload=100p,{first},dB,schematic",
                                    f"gain,tt cload=10n,{second},dB,schematic"])
     text = results_table.table(ROWS[:1], results_table.read_values(path))
-    assert "| gain | ≥ 40 dB | 41 | — | — | schematic |" in text
+    assert "| gain | ≥ 40 dB | 41 | failed | failed | schematic |" in text
 
 
 @pytest.mark.parametrize("first, second", [(8.0, 20.0), (20.0, 8.0)])
@@ -37,7 +37,16 @@ def test_an_upper_limit_takes_the_largest_in_either_order(tmp_path, first, secon
     path = write_values(tmp_path, [f"settle,slow,{first},us,schematic",
                                    f"settle,slow,{second},us,schematic"])
     text = results_table.table(ROWS[1:2], results_table.read_values(path))
-    assert "| settle | ≤ 60 us | — | 20 | — | schematic |" in text
+    assert "| settle | ≤ 60 us | failed | 20 | failed | schematic |" in text
+
+
+def test_a_dash_only_where_the_row_does_not_run(tmp_path):
+    path = write_values(tmp_path, ["gain,tt,45,dB,schematic", "settle,tt,20,us,schematic"])
+    rows = [{"name": "gain", "min": 40, "unit": "dB", "corners": ["tt"]},
+            {"name": "settle", "max": 60, "unit": "us", "corners": ["tt", "fast"]}]
+    text = results_table.table(rows, results_table.read_values(path))
+    assert "| gain | ≥ 40 dB | 45 | — | — | schematic |" in text
+    assert "| settle | ≤ 60 us | 20 | — | failed | schematic |" in text
 
 
 @pytest.mark.parametrize("first, second", [(9.4, 10.3), (10.3, 9.4)])
@@ -143,8 +152,8 @@ def test_a_row_on_the_drawn_core_says_so(tmp_path):
     rows = [{"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"},
             {"name": "settle", "max": 60, "unit": "us", "figure": "reference.settle_us"}]
     text = results_table.table(rows, results_table.read_values(path), drawn={"whole"})
-    assert "| gain | ≥ 40 dB | 45 | — | — | extracted core |" in text
-    assert "| settle | ≤ 60 us | 20 | — | — | schematic |" in text
+    assert "| gain | ≥ 40 dB | 45 | failed | failed | extracted core |" in text
+    assert "| settle | ≤ 60 us | 20 | failed | failed | schematic |" in text
 
 
 def test_a_bench_with_a_missing_deck_fails(tmp_path, monkeypatch):
@@ -166,8 +175,8 @@ def test_a_row_from_the_model_says_so(tmp_path, monkeypatch):
     rows = [{"name": "model_settling", "max": 15, "unit": "%", "figure": "model.settle_error_pct"},
             {"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"}]
     text = results_table.table(rows, results_table.read_values(path), drawn={"whole"}, modelled=modelled)
-    assert "| model_settling | ≤ 15 % | 3.2 | — | — | model |" in text
-    assert "| gain | ≥ 40 dB | 45 | — | — | extracted core |" in text
+    assert "| model_settling | ≤ 15 % | 3.2 | failed | failed | model |" in text
+    assert "| gain | ≥ 40 dB | 45 | failed | failed | extracted core |" in text
 
 
 def test_each_table_goes_between_its_own_markers():
