@@ -50,9 +50,10 @@ xthird_copy_l3 last_l third_l VSS VSS sg13_lv_nmos w=6u l=6u $ mirror unit
 * Each unit is an upper device over a wide, short lower one. A single device
 * here passes up to 1.5 times its diode's current at the output's higher drain
 * voltage. The stack holds that under 1.15 at tt, and its lower device drops
-* only 25 mV to 60 mV, so the upper one stays saturated at OUT = 0.2 V.
+* little, so the upper one stays saturated at OUT = 0.2 V. A 16 um lower device
+* left the upper one 23.7 mV of headroom at ss, 85 C and 1.08 V.
 xlast_diode_l1 last_l last_l diode_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper, W/L 5.3 at 1.5 um sets the unit
-xlast_foot_l1 diode_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower, W/L 80 in triode, a small drop
+xlast_foot_l1 diode_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower, W/L 120 in triode, 38.8 mV of upper headroom at ss, 85 C, 1.08 V
 xout_l1 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_l2 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_l3 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
@@ -65,18 +66,18 @@ xout_l9 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_l10 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_l11 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_l12 pgate last_l out_foot_l VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
-xout_foot_l1 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l2 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l3 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l4 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l5 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l6 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l7 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l8 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l9 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l10 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l11 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_l12 out_foot_l last_l VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
+xout_foot_l1 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l2 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l3 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l4 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l5 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l6 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l7 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l8 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l9 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l10 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l11 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_l12 out_foot_l last_l VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
 
 * Right tail
 xtail_r1 tail_r VBT VDD VDD sg13_lv_pmos w=3.6u l=2u $ tail unit
@@ -124,7 +125,7 @@ xthird_copy_r3 last_r third_r VSS VSS sg13_lv_nmos w=6u l=6u $ mirror unit
 
 * Right last mirror, 1:12, sinking from OUT
 xlast_diode_r1 last_r last_r diode_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
-xlast_foot_r1 diode_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
+xlast_foot_r1 diode_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
 xout_r1 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_r2 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_r3 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
@@ -137,18 +138,18 @@ xout_r9 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_r10 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_r11 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
 xout_r12 OUT last_r out_foot_r VSS sg13_lv_nmos w=8u l=1.5u $ upper unit
-xout_foot_r1 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r2 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r3 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r4 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r5 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r6 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r7 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r8 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r9 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r10 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r11 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
-xout_foot_r12 out_foot_r last_r VSS VSS sg13_lv_nmos w=16u l=0.2u $ lower unit
+xout_foot_r1 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r2 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r3 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r4 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r5 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r6 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r7 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r8 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r9 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r10 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r11 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
+xout_foot_r12 out_foot_r last_r VSS VSS sg13_lv_nmos w=24u l=0.2u $ lower unit
 
 * PMOS output mirror, 12:12
 xpdiode1 pgate pgate VDD VDD sg13_lv_pmos w=6u l=2u $ W/L 3 for headroom at OUT = 0.8 V

@@ -7,7 +7,7 @@ array set family {
     output {pmos 6 2 1}
     mirror {nmos 6 6 1}
     upper  {nmos 8 1.5 1}
-    lower  {nmos 16 0.2 1}
+    lower  {nmos 24 0.2 1}
 }
 
 # Units: name prefix, count, family, drain, gate, source
