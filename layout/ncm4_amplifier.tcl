@@ -99,7 +99,7 @@ set net_order {VDD VSS VBT tail_l tail_r INN INP first_l first_r second_l second
 # Rows with a tie strip in the channel above them, which keeps every PMOS
 # diffusion within 20 um of a well tie (LU.a) and every NMOS diffusion within
 # 20 um of a substrate tie (LU.b)
-set tie_rows {1 3 5 8 10 12}
+set tie_rows {1 3 5 8 10 11 12 13}
 
 # Draw the rows, channels and trunks
 set core ncm4_amplifier

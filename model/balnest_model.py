@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 BOLTZMANN = 1.380649e-23
 INPUTS = ("inp", "inn")
 
@@ -69,6 +71,7 @@ class Amplifier:
     input_capacitance: float  # F, gates on INN
     noise_white: float       # V^2/Hz, input-referred
     noise_flicker: float     # V^2, input-referred density times frequency
+    transfer: tuple = ()     # (IN - FB in V, A) points of the core's own current from its DC sweep, less the current at zero input
 
 
 @dataclass
@@ -219,7 +222,14 @@ def static_error(buffer, output, target_gain=2.0):
 # Large signal
 
 def core_current(amplifier, difference, gm):
-    """Output current of the core, linear at Gm and limited by each way's largest current."""
+    """Output current of the core, read from its simulated transfer curve.
+
+    Beyond the curve's ends the current stays at the end values. An amplifier
+    without a curve is linear at Gm and limited by each way's largest current.
+    """
+    if amplifier.transfer:
+        differences, currents = zip(*amplifier.transfer)
+        return float(np.interp(difference, differences, currents))
     if difference >= 0:
         return amplifier.source_current * math.tanh(gm * difference / amplifier.source_current)
     return amplifier.sink_current * math.tanh(gm * difference / amplifier.sink_current)

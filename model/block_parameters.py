@@ -207,6 +207,24 @@ def current_limits(path, column):
     return float(current.max()), float(-current.min())
 
 
+def transfer_curve(path, column, inp, at_zero):
+    """The core's own current against IN - FB, from an input sweep of INN with INP held at inp.
+
+    The current at zero input is taken off, as the model adds it apart. The
+    points run from the most negative difference up.
+    """
+    table = read_table(path, ["v-sweep", column])
+    differences = inp - table["v-sweep"]
+    if not differences.min() < 0 < differences.max():
+        raise MeasureError(f"{path}: the sweep of INN from {table['v-sweep'].min():.3g} V to "
+                           f"{table['v-sweep'].max():.3g} V does not pass INP = {inp:.3g} V")
+    order = np.argsort(differences)
+    if np.any(np.diff(differences[order]) <= 0):
+        raise MeasureError(f"{path}: the sweep repeats an input value")
+    currents = table[column][order] - at_zero
+    return tuple((float(difference), float(current)) for difference, current in zip(differences[order], currents))
+
+
 def noise_parts(path, column="inoise_spectrum", span=NOISE_FIT_HZ):
     """White and flicker parts of an input-referred spectrum, S = white + flicker/f, by least squares.
 
@@ -263,6 +281,9 @@ def amplifier_of(core, bias, folder, name, topology, level=MID):
     largest, smallest = current_limits(os.path.join(folder, f"core_transfer_{name}.txt"), f"i(vout_{name})")
     at_zero = 1e-6 * need(core, f"isys_{name}_{MID}_ua", source)
     source_current, sink_current = largest - at_zero, smallest + at_zero
+    # the deck sweeps INN with INP at half of mid-output
+    transfer = transfer_curve(os.path.join(folder, f"core_transfer_{name}.txt"), f"i(vout_{name})",
+                              float(MID) / 2, at_zero)
     white, flicker = noise_parts(os.path.join(folder, f"core_noise_{name}.txt"))
     return balnest_model.Amplifier(
         unit_current=unit_current,
@@ -275,6 +296,7 @@ def amplifier_of(core, bias, folder, name, topology, level=MID):
         input_capacitance=input_capacitance,
         noise_white=white,
         noise_flicker=flicker,
+        transfer=transfer,
     )
 
 

@@ -429,3 +429,50 @@ def test_divider_deck_reads_the_known_divider(stand_in_runs):
         assert found.resistance == pytest.approx(4e6 * scale, rel=0.01)
         assert found.thevenin == pytest.approx(0.75e6 * scale, rel=0.01)
         assert found.capacitance == pytest.approx(50e-15, rel=0.02)
+
+
+# Core current from its transfer curve
+
+def test_the_curve_sets_the_core_current_between_and_beyond_its_points():
+    print("model: core current read from a two-point curve")
+    core = amplifier(transfer=((-0.1, -2e-6), (0.1, 4e-6)))
+    assert bm.core_current(core, 0.05, core.gm) == pytest.approx(2.5e-6, rel=1e-9)
+    assert bm.core_current(core, -0.05, core.gm) == pytest.approx(-0.5e-6, rel=1e-9)
+    assert bm.core_current(core, 0.3, core.gm) == pytest.approx(4e-6, rel=1e-9)
+    assert bm.core_current(core, -0.3, core.gm) == pytest.approx(-2e-6, rel=1e-9)
+
+
+def write_sweep(folder, inn, current):
+    path = os.path.join(folder, "core_transfer_fast.txt")
+    with open(path, "w") as handle:
+        handle.write("v-sweep i(vout_fast)\n")
+        handle.writelines(f"{x:.6g} {y:.6g}\n" for x, y in zip(inn, current))
+    return path
+
+
+def test_the_curve_runs_from_negative_differences_with_the_zero_current_off(tmp_path):
+    print("model: transfer curve from a sweep of INN")
+    path = write_sweep(tmp_path, [0.2, 0.3, 0.4], [11e-6, 1e-6, -9e-6])
+    curve = bp.transfer_curve(path, "i(vout_fast)", 0.3, 1e-6)
+    assert [point[0] for point in curve] == pytest.approx([-0.1, 0.0, 0.1], abs=1e-9)
+    assert [point[1] for point in curve] == pytest.approx([-10e-6, 0.0, 10e-6], abs=1e-12)
+
+
+def test_a_curve_that_misses_the_input_or_repeats_a_point_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not pass INP"):
+        bp.transfer_curve(write_sweep(tmp_path, [0.35, 0.4, 0.45], [1e-6, 0, -1e-6]), "i(vout_fast)", 0.3, 0.0)
+    with pytest.raises(MeasureError, match="repeats an input value"):
+        bp.transfer_curve(write_sweep(tmp_path, [0.2, 0.2, 0.4], [1e-6, 1e-6, -1e-6]), "i(vout_fast)", 0.3, 0.0)
+    with pytest.raises(MeasureError, match="no such data file"):
+        bp.transfer_curve(os.path.join(tmp_path, "none.txt"), "i(vout_fast)", 0.3, 0.0)
+
+
+def test_the_stand_in_curve_limits_each_way(stand_in_runs):
+    print("model: the stand-in core's 40 uA up and 20 uA down read from its curve")
+    core, folder = stand_in_runs["core"]
+    bias, _ = stand_in_runs["bias"]
+    found = bp.amplifier_of(core, bias, folder, "fast", bm.THREE_STEP)
+    assert bm.core_current(found, 0.2, found.gm) == pytest.approx(40e-6, rel=0.02)
+    assert bm.core_current(found, -0.2, found.gm) == pytest.approx(-20e-6, rel=0.02)
+    slope = (bm.core_current(found, 0.002, found.gm) - bm.core_current(found, -0.002, found.gm)) / 0.004
+    assert slope == pytest.approx(1e-3, rel=0.05)
