@@ -374,8 +374,13 @@ I/Gm of input, about 28 mV at tt. The four-step core steers over about
 87% at 100 mV, against 84% and 98% for the tanh, so the transistors slew
 more slowly in the second half of the step.
 
-Fix: none yet, since the row (at most 15%) is met. Taking the core's current
-from its simulated transfer curve instead of the tanh would close the gap.
+Fix: the model now reads the core's current from the DC sweep of the
+`model_core` deck at the same corner (`model/block_parameters.py`,
+`transfer_curve`), with the current at zero input taken off, and holds it at
+the sweep's end values beyond ±0.2 V. The settling error then reads 0.43%,
+0.23% and 0.07% for balnest_heavy and 0.53%, 0.80% and 1.24% for balnest at
+tt, slow and fast (`signoff sim CONFIG model --corner C`, one run each on
+the sources of commit 1b5c8ee without its added tie strips).
 
 ## The four-step output branches passed too much current
 
@@ -621,3 +626,37 @@ Fix: the bench loads the RANGE pin with 20 fF, the chip-level wire from the
 register that drives it. All 90 runs then give a value with the 1 µs step
 (`signoff sim signoff/balnest.toml bias_mirrors --samples 30` at tt, slow and
 fast: 10.01 to 10.57, 9.81 to 10.49 and 9.58 to 9.99).
+
+## The four-step output stack lost its headroom when slow and hot
+
+Seen: at ss, 85 C, 1.08 V with the resistors at wcs, the accuracy bench of
+balnest_heavy read headroom_out_fast 23.7 mV and headroom_out_economy 26.6 mV
+against 30 mV. No crossing of the project reached that corner, so the sign-off
+and crossings runs had not seen it.
+
+Cause: the lower device of each last-mirror stack, 16 µm by 0.2 µm in
+triode, dropped enough at the hot, slow corner, where its overdrive is
+smallest, to push the upper device out of saturation at OUT = 0.2 V.
+
+Fix: the lower devices are 24 µm by 0.2 µm. Widening the upper devices
+instead (12 µm) lowered the gate voltage and cut the headroom to 6.5 mV. With
+the wider lower devices the same crossing reads 38.8 mV and 42.0 mV, and
+`make crossings` now includes it as slow_hot for both buffers. The last
+mirror poles stay at 13.7 or more times the crossover and the gain at the
+output ends at 44.7 dB or more (`signoff sim signoff/balnest_heavy.toml
+loop`, tt, slow and fast, schematic of the other blocks).
+
+## The widened lower rows broke the tie spacing
+
+Seen: after the lower devices grew to 24 µm, the project's LU.b measurement
+on the four-step core read 21.3 µm from an N+ point to the nearest substrate
+tie, over the 20 µm of the kit's rule, although the kit's DRC deck in
+`signoff run signoff/ncm4_amplifier.toml` reported no error.
+
+Cause: each lower unit is one 24 µm finger, so the two lower rows are 24 µm
+tall, and with tie strips only above the second and fourth of the last four
+rows, the middle of the lower rows and the bottom row were too far from any
+strip.
+
+Fix: tie strips above each of the last four rows. LU.b then reads 14.35 µm
+and the core grows from 17841 µm² to 18105 µm².
