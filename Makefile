@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records clean
+.PHONY: setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records mode-changes clean
 
 # install the Python packages into a local environment
 setup:
@@ -83,6 +83,10 @@ datasheet:
 # settling against load and the noise spectrum from the model, with transistor points, outside CI
 model-records: layout
 	$(PYTHON) scripts/model_records.py
+
+# EN, RANGE and supply changes of both buffers, recorded in doc/mode_changes.md, outside CI
+mode-changes: layout
+	$(PYTHON) scripts/mode_changes.py
 
 clean:
 	rm -rf build
