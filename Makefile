@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: kit setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records clean
+.PHONY: kit setup demo test unit schematic-check signoff sim results gds layout layout-png rules crossings datasheet-data datasheet model-records mode-changes clean
 
 # install the Python packages into a local environment
 setup:
@@ -93,6 +93,10 @@ datasheet:
 # settling against load and the noise spectrum from the model, with transistor points, outside CI
 model-records: layout
 	$(PYTHON) scripts/model_records.py
+
+# EN, RANGE and supply changes of both buffers, recorded in doc/mode_changes.md, outside CI
+mode-changes: layout
+	$(PYTHON) scripts/mode_changes.py
 
 clean:
 	rm -rf build
