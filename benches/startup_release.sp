@@ -19,12 +19,12 @@ cl out 0 {cload}
 .ic v(xbuffer.vbt)={vdd} v(xbuffer.xbias.fast)=0 v(range)={vdd}
 .ic v(xbuffer.xbias.range_n)=0 v(xbuffer.xbias.range_p)={vdd}
 .param ic_pull1={vdd} ic_pull2={vdd} ic_pull3={vdd} ic_pull4={vdd} ic_pull5={vdd} ic_pull6={vdd} ic_pull7={vdd} ic_pull8={vdd} ic_pull9={vdd} ic_pull10={vdd}
-+ ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_detect={vdd}
++ ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_chain_end={vdd} ic_detect={vdd}
 .ic v(xbuffer.xreference.pull1)={ic_pull1} v(xbuffer.xreference.pull2)={ic_pull2} v(xbuffer.xreference.pull3)={ic_pull3} v(xbuffer.xreference.pull4)={ic_pull4} v(xbuffer.xreference.pull5)={ic_pull5}
 .ic v(xbuffer.xreference.pull6)={ic_pull6} v(xbuffer.xreference.pull7)={ic_pull7} v(xbuffer.xreference.pull8)={ic_pull8} v(xbuffer.xreference.pull9)={ic_pull9} v(xbuffer.xreference.pull10)={ic_pull10}
 .ic v(xbuffer.xreference.pull11)={ic_pull11} v(xbuffer.xreference.pull12)={ic_pull12} v(xbuffer.xreference.pull13)={ic_pull13} v(xbuffer.xreference.pull14)={ic_pull14} v(xbuffer.xreference.pull15)={ic_pull15}
 .ic v(xbuffer.xreference.pull16)={ic_pull16} v(xbuffer.xreference.pull17)={ic_pull17} v(xbuffer.xreference.pull18)={ic_pull18} v(xbuffer.xreference.pull19)={ic_pull19}
-.ic v(xbuffer.xreference.detect)={ic_detect}
+.ic v(xbuffer.xreference.chain_end)={ic_chain_end} v(xbuffer.xreference.detect)={ic_detect}
 
 * Zero-current state held by force, for the start-up's own nodes
 xref_stuck vdd 0 vbn_stuck en beta_multiplier
@@ -39,6 +39,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   alterparam ic_pull$k = $&stuck_node
 end
 let detect_stuck_v = v(xref_stuck.detect)
+let chain_end_stuck_v = v(xref_stuck.chain_end)
+alterparam ic_chain_end = $&chain_end_stuck_v
 alterparam ic_detect = $&detect_stuck_v
 reset
 

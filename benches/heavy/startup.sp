@@ -39,12 +39,12 @@ cl_held out_held 0 {cload}
 * The start-up's own nodes start where they sit while the core is stuck. The
 * control section takes these values from the forced case's operating point.
 .param ic_pull1={vdd} ic_pull2={vdd} ic_pull3={vdd} ic_pull4={vdd} ic_pull5={vdd} ic_pull6={vdd} ic_pull7={vdd} ic_pull8={vdd} ic_pull9={vdd} ic_pull10={vdd}
-+ ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_detect={vdd}
++ ic_pull11={vdd} ic_pull12={vdd} ic_pull13={vdd} ic_pull14={vdd} ic_pull15={vdd} ic_pull16={vdd} ic_pull17={vdd} ic_pull18={vdd} ic_pull19={vdd} ic_chain_end={vdd} ic_detect={vdd}
 .ic v(xbuffer_held.xreference.pull1)={ic_pull1} v(xbuffer_held.xreference.pull2)={ic_pull2} v(xbuffer_held.xreference.pull3)={ic_pull3} v(xbuffer_held.xreference.pull4)={ic_pull4} v(xbuffer_held.xreference.pull5)={ic_pull5}
 .ic v(xbuffer_held.xreference.pull6)={ic_pull6} v(xbuffer_held.xreference.pull7)={ic_pull7} v(xbuffer_held.xreference.pull8)={ic_pull8} v(xbuffer_held.xreference.pull9)={ic_pull9} v(xbuffer_held.xreference.pull10)={ic_pull10}
 .ic v(xbuffer_held.xreference.pull11)={ic_pull11} v(xbuffer_held.xreference.pull12)={ic_pull12} v(xbuffer_held.xreference.pull13)={ic_pull13} v(xbuffer_held.xreference.pull14)={ic_pull14} v(xbuffer_held.xreference.pull15)={ic_pull15}
 .ic v(xbuffer_held.xreference.pull16)={ic_pull16} v(xbuffer_held.xreference.pull17)={ic_pull17} v(xbuffer_held.xreference.pull18)={ic_pull18} v(xbuffer_held.xreference.pull19)={ic_pull19}
-.ic v(xbuffer_held.xreference.detect)={ic_detect}
+.ic v(xbuffer_held.xreference.chain_end)={ic_chain_end} v(xbuffer_held.xreference.detect)={ic_detect}
 
 * zero-current state held by force at full supply
 * VBN is tied to VSS, so the operating point shows where the start-up sits and what it drives into VBN.
@@ -66,6 +66,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
   let stuck_node = v(xref_stuck.pull$k)
   alterparam ic_pull$k = $&stuck_node
 end
+let chain_end_stuck_v = v(xref_stuck.chain_end)
+alterparam ic_chain_end = $&chain_end_stuck_v
 alterparam ic_detect = $&detect_stuck_v
 reset
 
