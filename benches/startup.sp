@@ -7,7 +7,12 @@
 * Supplies and the DAC input for the three cases
 vsup_fast vdd_fast 0 pwl(0 0 1u {vdd})
 vsup_slow vdd_slow 0 pwl(0 0 1m {vdd})
-vsup_held vdd_held 0 {vdd}
+* Keep the held case unpowered in the first operating point, which only reads
+* the forced reference. With the held buffer's own loop in it, that point
+* converged only by source stepping at the slow corner.
+.param held_on=0
+vsup_held vdd_held 0 {held_on*vdd}
+vsup_stuck vdd_stuck 0 {vdd}
 vin in 0 0.3
 
 * Each case is a whole buffer in the fast range, so VBN and VBT carry their real loads
@@ -47,7 +52,8 @@ cl_held out_held 0 {cload}
 
 * Zero-current state held by force at full supply: VBN tied to VSS, so the
 * operating point shows where the start-up sits and what it drives into VBN
-xref_stuck vdd_held 0 vbn_stuck en_held beta_multiplier
+xren_en_stuck vdd_stuck en_stuck 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_stuck vdd_stuck 0 vbn_stuck en_stuck beta_multiplier
 vstuck vbn_stuck 0 0
 
 .control
@@ -67,6 +73,7 @@ end
 let chain_end_stuck_v = v(xref_stuck.chain_end)
 alterparam ic_chain_end = $&chain_end_stuck_v
 alterparam ic_detect = $&detect_stuck_v
+alterparam held_on = 1
 reset
 save @n.xbuffer_fast.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer_slow.xreference.xp_copy.nsg13_lv_pmos[ids]
 + @n.xbuffer_held.xreference.xp_copy.nsg13_lv_pmos[ids] @n.xbuffer_fast.xreference.xp_pull1.nsg13_lv_pmos[ids]

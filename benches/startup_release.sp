@@ -5,13 +5,18 @@
 .options method=gear reltol=1e-4
 
 * Reference loaded by the whole buffer in the fast range
+* Keep the buffer unpowered in the first operating point, which only reads the
+* forced reference. With the buffer's own loop in it, that point failed to
+* converge in one of 30 mismatch samples at ss, 1.08 V.
+.param buffer_on=0
 vsup vdd 0 {vdd}
+vsup_buffer vdd_buffer 0 {buffer_on*vdd}
 vin in 0 0.3
 * EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
-xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_en vdd_buffer en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xrrange range vdd 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xbuffer vdd 0 in_buffer out range en balnest
+xrrange range vdd_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xbuffer vdd_buffer 0 in_buffer out range en balnest
 cl out 0 {cload}
 
 * Start from the zero-current state
@@ -27,7 +32,8 @@ cl out 0 {cload}
 .ic v(xbuffer.xreference.chain_end)={ic_chain_end} v(xbuffer.xreference.detect)={ic_detect}
 
 * Zero-current state held by force, for the start-up's own nodes
-xref_stuck vdd 0 vbn_stuck en beta_multiplier
+xren_stuck vdd en_stuck 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_stuck vdd 0 vbn_stuck en_stuck beta_multiplier
 vstuck vbn_stuck 0 0
 
 .control
@@ -42,6 +48,7 @@ let detect_stuck_v = v(xref_stuck.detect)
 let chain_end_stuck_v = v(xref_stuck.chain_end)
 alterparam ic_chain_end = $&chain_end_stuck_v
 alterparam ic_detect = $&detect_stuck_v
+alterparam buffer_on = 1
 reset
 
 * Run the start and let the core settle
