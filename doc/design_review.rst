@@ -330,3 +330,57 @@ Review of the four-step variant plan
        by 10 mV into 1 nF, held by ``overshoot_*`` (at most 8.8%). The
        planted fault ``tests/faults/ncm4_last_stack_length.patch`` brings
        the last pole to the crossover and fails ``pm_fast``.
+
+Review of the four-step variant as built
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ss, 85 C, 1.08 V, resistors at wcs, OUT at 0.2 V. The accuracy bench
+       of balnest_heavy read headroom_out_fast 23.7 mV and
+       headroom_out_economy 26.6 mV against 30 mV.
+     - medium
+     - The lower devices of the last-mirror stacks are 24 µm by 0.2 µm
+       instead of 16 µm, and the four-step core is redrawn with a tie strip
+       above each of its last four rows (LU.b 14.35 µm). The same crossing
+       then reads 38.8 mV and 42.0 mV (``signoff sim`` of ``accuracy`` at
+       that corner with the core extracted).
+     - ``make crossings`` runs the crossing as ``slow_hot`` for both buffers
+       and records it in doc/crossings.md. ``signoff/ncm4_amplifier.toml``
+       judges the redrawn core (DRC, LVS, core gain).
+   * - V2
+     - ``crossings.py --reuse`` over a run whose bench failed exited 0, and
+       the table drew a failed bench as a dash, like a row that does not
+       run there.
+     - medium
+     - Each run folder keeps signoff's exit status (``exit_status.txt``);
+       ``--reuse`` reads it and exits non-zero where a run failed, and a
+       missing or unreadable status stops the script. The tables write
+       "failed" where a row's bench ran and gave no figure, and a dash only
+       where the row lists corners without that one. A miss of the
+       switching sequence is written in bold.
+     - tests/test_crossings.py: a reused run with status 0 and 1, a
+       missing and a garbled status, and a reused failed run that makes the
+       script exit 1; tests/test_results_table.py: a dash only where a row
+       does not run.
+   * - V3
+     - The model of balnest_heavy settled 9.2% to 10.2% faster than the
+       transistors into 10 nF, because its core current was a tanh that
+       saturates within about 28 mV while the four-step core steers over
+       about 100 mV.
+     - low
+     - The model reads the core's current from the DC sweep of the
+       ``model_core`` deck at the same corner, less its current at zero
+       input, and holds the end values beyond the sweep.
+     - ``model_settling`` of both buffers at tt, slow and fast in every
+       sign-off run (limit 15%, aim 5%); tests/test_model.py checks the
+       curve's reading against a known sweep and the stand-in core's 40 µA
+       and 20 µA limits.

@@ -171,6 +171,17 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints.
 | IN | input | 0.1 V to 0.4 V at 1.08 V | DAC voltage, from a 10 kΩ source |
 | OUT | output | 0.2 V to 0.8 V at 1.08 V | twice IN, into 0.1 nF to 10 nF |
 | RANGE | static input | VSS or VDD | low selects economy and high selects fast |
+| EN | static input | VSS or VDD | high runs the buffer; low or open turns it off |
+
+## States
+
+| EN | RANGE | State |
+|---|---|---|
+| low or open | any, open too | off: the reference, the bias mirrors and the amplifier carry no bias current, and OUT is pulled to VSS through a discharge switch of about 3 kΩ |
+| high | low or open | economy |
+| high | high | fast |
+
+In the off state each block opens its NMOS branches with a series switch, pulls its PMOS gate lines to VDD, and keeps its logic at the rails, so an open RANGE or EN pin draws no crowbar current. Each block buffers EN itself. When EN rises, the reference starts from the charged start-up chain within a fraction of a microsecond, and OUT then slews and settles as it does after a step. The off current is set by the amplifier cores' leakage (see `signoff/pending`).
 
 ## Behaviour outside the normal range
 

@@ -660,3 +660,37 @@ strip.
 
 Fix: tie strips above each of the last four rows. LU.b then reads 14.35 µm
 and the core grows from 17841 µm² to 18105 µm².
+
+## The amplifier cores leak most of the off current
+
+Seen: with every block switched off, balnest drew 23.9 nA at tt and balnest_heavy
+42.2 nA at tt and 1604 nA at the fast corner (`power_down` bench, first run
+of the joined blocks), against the 10 nA and 1 µA of the power-down rows. A
+bench with each block on its own supply (EN low, IN at 0.4 V, RANGE low) put
+2.4 nA in the reference, 2.0 nA in the bias mirrors, 0.02 nA in the divider
+and 19.5 nA in the three-step amplifier at tt (653 nA at the fast corner).
+
+Cause: the plan budgeted the amplifier as its tails' leakage multiplied by
+the steered mirrors, which is about 1.4 nA here. The tails leak 8 pA a unit.
+The current is instead the left M9 stacks' own leakage at a gate-source
+voltage of zero, 2.4 nA a unit at tt with their drains at gate10, about
+1 V. The M10 diode carries it and the M10 output units copy it into OUT,
+where the discharge switch sinks it. In balnest_heavy the left last-mirror
+stacks, with their drains at pgate, do the same through the PMOS output
+mirror.
+
+Attempts, each a scratch run of the same bench on balnest at tt and fast:
+
+1. The blocks as built: 2.43 nA in each M10 output unit at tt, 81 nA at
+   the fast corner.
+2. An NMOS from each gate8 node to VSS, on in power-down: no change
+   (2.43 nA), which shows that the stacks leak at zero gate voltage and not
+   from the mirrors' drive.
+3. An NMOS footer under the left M9 stacks, off in power-down: 0.12 nA in
+   each M10 output unit at tt and 5.4 nA at the fast corner.
+
+The third attempt finds the fix, but it changes both drawn cores, gives them
+an EN port, and puts a drop under one half of the last mirror that must be
+matched in the other half. The cores are kept as they are in this change, so
+off_supply_typical (both buffers) and balnest_heavy's off_supply stay open in
+signoff/pending with their figures.
