@@ -1,7 +1,11 @@
 * bias mirror range switching
 .param vdd=1.2
 .param cload=1n
-.options method=gear reltol=1e-4
+
+* Shunt every node with 10 TOhm, a convergence aid. Without it 2 of 30 mismatch
+* samples at the fast corner stopped on the RANGE edge with a timestep too small
+* at the range node. Each shunt carries at most 0.13 pA.
+.options method=gear reltol=1e-4 rshunt=1e13
 
 * Supplies, the DAC input and the range pin
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -19,7 +23,8 @@ cw_range_pin range 0 20f
 * Buffer under test, wired as balnest, with the reference and mirrors on a metered supply
 vblock vdd vdd_block 0
 * EN held high through the kit's 10 kOhm from the case's supply, as RANGE is driven
-xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+venable_meter vdd enable_source 0
+xren_en enable_source en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xren_en_open vdd_open en_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xrsource in in_buffer 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xref vdd_block 0 vbn en beta_multiplier
@@ -44,9 +49,68 @@ cw_vbt_open vbt_open 0 5f
 cw_fb_open fb_open 0 3f
 cw_out_open out_open 0 10f
 
+* Buffers turned off, each block on its own metered supply
+* The first follows the range drive with EN held low, the second has RANGE
+* open with EN low, and the third has both pins open.
+vlow low 0 0
+vrange_off_meter range_drive range_off_source 0
+xrrange_off range_off_source range_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+cw_range_off_pin range_off 0 20f
+xren_off low en_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_off_open low en_off_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+cw_range_off_open_pin range_off_open 0 20f
+cw_en_pin en_pins_open 0 20f
+cw_range_pins_open_pin range_pins_open 0 20f
+vreference_off vdd vdd_reference_off 0
+vbias_off vdd vdd_bias_off 0
+vamplifier_off vdd vdd_amplifier_off 0
+vdivider_off vdd vdd_divider_off 0
+xrsource_off in in_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_off vdd_reference_off 0 vbn_off en_off beta_multiplier
+xmir_off vdd_bias_off 0 vbn_off range_off vbt_off en_off bias_mirrors
+xamp_off vdd_amplifier_off 0 in_off fb_off out_off vbt_off ncm_amplifier
+xdiv_off out_off fb_off vdd_divider_off 0 range_off en_off feedback_divider
+cl_off out_off 0 {cload}
+cw_vbn_off vbn_off 0 2f
+cw_vbt_off vbt_off 0 5f
+cw_fb_off fb_off 0 3f
+cw_out_off out_off 0 10f
+vreference_off_open vdd vdd_reference_off_open 0
+vbias_off_open vdd vdd_bias_off_open 0
+vamplifier_off_open vdd vdd_amplifier_off_open 0
+vdivider_off_open vdd vdd_divider_off_open 0
+xrsource_off_open in in_off_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_off_open vdd_reference_off_open 0 vbn_off_open en_off_open beta_multiplier
+xmir_off_open vdd_bias_off_open 0 vbn_off_open range_off_open vbt_off_open en_off_open bias_mirrors
+xamp_off_open vdd_amplifier_off_open 0 in_off_open fb_off_open out_off_open vbt_off_open ncm_amplifier
+xdiv_off_open out_off_open fb_off_open vdd_divider_off_open 0 range_off_open en_off_open feedback_divider
+cl_off_open out_off_open 0 {cload}
+cw_vbn_off_open vbn_off_open 0 2f
+cw_vbt_off_open vbt_off_open 0 5f
+cw_fb_off_open fb_off_open 0 3f
+cw_out_off_open out_off_open 0 10f
+vreference_pins_open vdd vdd_reference_pins_open 0
+vbias_pins_open vdd vdd_bias_pins_open 0
+vamplifier_pins_open vdd vdd_amplifier_pins_open 0
+vdivider_pins_open vdd vdd_divider_pins_open 0
+xrsource_pins_open in in_pins_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_pins_open vdd_reference_pins_open 0 vbn_pins_open en_pins_open beta_multiplier
+xmir_pins_open vdd_bias_pins_open 0 vbn_pins_open range_pins_open vbt_pins_open en_pins_open bias_mirrors
+xamp_pins_open vdd_amplifier_pins_open 0 in_pins_open fb_pins_open out_pins_open vbt_pins_open ncm_amplifier
+xdiv_pins_open out_pins_open fb_pins_open vdd_divider_pins_open 0 range_pins_open en_pins_open feedback_divider
+cl_pins_open out_pins_open 0 {cload}
+cw_vbn_pins_open vbn_pins_open 0 2f
+cw_vbt_pins_open vbt_pins_open 0 5f
+cw_fb_pins_open fb_pins_open 0 3f
+cw_out_pins_open out_pins_open 0 10f
+
 .control
 set num_threads=1
 save i(vblock) i(vrange_meter) v(range_open) v(vbt) v(out) v(out_open)
++ i(venable_meter) i(vrange_off_meter) v(en_pins_open) v(range_off_open) v(range_pins_open)
++ i(vreference_off) i(vbias_off) i(vamplifier_off) i(vdivider_off)
++ i(vreference_off_open) i(vbias_off_open) i(vamplifier_off_open) i(vdivider_off_open)
++ i(vreference_pins_open) i(vbias_pins_open) i(vamplifier_pins_open) i(vdivider_pins_open)
 + @n.xamp.xtail_l1.nsg13_lv_pmos[ids] @n.xamp.xtail_l2.nsg13_lv_pmos[ids] @n.xamp.xtail_l3.nsg13_lv_pmos[ids]
 + @n.xamp.xtail_l4.nsg13_lv_pmos[ids] @n.xamp.xtail_l5.nsg13_lv_pmos[ids] @n.xamp.xtail_l6.nsg13_lv_pmos[ids]
 + @n.xamp.xtail_l7.nsg13_lv_pmos[ids] @n.xamp.xtail_r1.nsg13_lv_pmos[ids] @n.xamp.xtail_r2.nsg13_lv_pmos[ids]
@@ -57,7 +121,7 @@ save i(vblock) i(vrange_meter) v(range_open) v(vbt) v(out) v(out_open)
 + @n.xamp_open.xtail_l7.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r1.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r2.nsg13_lv_pmos[ids]
 + @n.xamp_open.xtail_r3.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r4.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r5.nsg13_lv_pmos[ids]
 + @n.xamp_open.xtail_r6.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r7.nsg13_lv_pmos[ids]
-echo "running economy then fast range"
+echo "running economy then fast range, beside three buffers turned off"
 tran 100n 200u 0 1u
 
 * Sum the fourteen tail units of each amplifier
@@ -104,5 +168,67 @@ echo "idd_bias_economy_ua = $&idd_bias_economy_ua"
 echo "idd_bias_fast_ua = $&idd_bias_fast_ua"
 echo "range_pulldown_ua = $&range_pulldown_ua"
 echo "range_open_v = $&range_open_v"
+
+* Read the buffers turned off
+* Each figure starts negative and is printed only once its measure has replaced it.
+echo "reading the buffers turned off"
+let hold_current = -1
+let open_enable = -1
+let range_current = -1
+let range_level = -1
+let pins_level = -1
+meas tran hold_current avg i(venable_meter) from=180u to=190u
+meas tran open_enable avg v(en_pins_open) from=180u to=190u
+meas tran range_current avg i(vrange_off_meter) from=180u to=190u
+meas tran range_level avg v(range_off_open) from=180u to=190u
+meas tran pins_level avg v(range_pins_open) from=180u to=190u
+if hold_current > -1
+  let enable_hold_na = abs(hold_current) * 1e9
+  echo "enable_hold_na = $&enable_hold_na"
+end
+if open_enable > -1
+  let enable_open_v = abs(open_enable)
+  echo "enable_open_v = $&enable_open_v"
+end
+if range_current > -1
+  let range_off_high_na = abs(range_current) * 1e9
+  echo "range_off_high_na = $&range_off_high_na"
+end
+if range_level > -1
+  let range_off_open_v = abs(range_level)
+  echo "range_off_open_v = $&range_off_open_v"
+end
+if pins_level > -1
+  let range_pins_open_v = abs(pins_level)
+  echo "range_pins_open_v = $&range_pins_open_v"
+end
+
+* Supply of each block turned off, RANGE low, high and open
+foreach block reference bias amplifier divider
+  let idd_off = -1
+  meas tran idd_off avg v{$block}_off#branch from=80u to=90u
+  if idd_off > -1
+    let idd_off_na = abs(idd_off) * 1e9
+    echo "idd_{$block}_off_low_na = $&idd_off_na"
+  end
+  let idd_off = -1
+  meas tran idd_off avg v{$block}_off#branch from=180u to=190u
+  if idd_off > -1
+    let idd_off_na = abs(idd_off) * 1e9
+    echo "idd_{$block}_off_high_na = $&idd_off_na"
+  end
+  let idd_off = -1
+  meas tran idd_off avg v{$block}_off_open#branch from=180u to=190u
+  if idd_off > -1
+    let idd_off_na = abs(idd_off) * 1e9
+    echo "idd_{$block}_off_open_na = $&idd_off_na"
+  end
+  let idd_off = -1
+  meas tran idd_off avg v{$block}_pins_open#branch from=180u to=190u
+  if idd_off > -1
+    let idd_off_na = abs(idd_off) * 1e9
+    echo "idd_{$block}_off_pins_open_na = $&idd_off_na"
+  end
+end
 .endc
 .end

@@ -14,12 +14,19 @@ xrrange range_source range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at
 xren_en vdd en 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 x1 out fb vdd 0 range en feedback_divider
 
+* divider turned off, OUT held 10 mV above VSS for the discharge switch
+vout_off out_off 0 dc 10m
+xren_off 0 en_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+x2 out_off fb_off vdd 0 range en_off feedback_divider
+cload_off fb_off 0 0.2p
+
 * amplifier gates and test current
 cload fb 0 0.2p
 iinj 0 fb dc 0 ac 0
 
 .options method=gear reltol=1e-4
-.save v(out) v(fb) i(vout) onoise_spectrum @n.x1.xmfoot.nsg13_lv_nmos[ids] @n.x1.xmlink.nsg13_lv_nmos[ids]
+.save v(out) v(fb) i(vout) i(vout_off) onoise_spectrum @n.x1.xmfoot.nsg13_lv_nmos[ids] @n.x1.xmlink.nsg13_lv_nmos[ids]
++ @n.x1.xn_discharge.nsg13_lv_nmos[ids] @n.x2.xn_discharge.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
@@ -38,6 +45,15 @@ if idiv_economy_ua > 0
 end
 if idiv_fast_ua > 0
   echo "idiv_fast_ua = $&idiv_fast_ua"
+end
+
+* Take the discharge switch's on-resistance from the divider turned off
+echo "feedback_divider: discharge switch with EN low"
+let idischarge = 0
+meas tran idischarge find @n.x2.xn_discharge.nsg13_lv_nmos[ids] at=49u
+if idischarge > 0
+  let r_discharge_kohm = 10m/idischarge/1e3
+  echo "r_discharge_kohm = $&r_discharge_kohm"
 end
 
 foreach level 0 1
@@ -62,6 +78,8 @@ foreach level 0 1
   echo "error_{$mode}_600_mv = $&err_600"
   echo "error_{$mode}_800_mv = $&err_800"
   let ilink = @n.x1.xmlink.nsg13_lv_nmos[ids]
+  let leak_out = vecmax(abs(@n.x1.xn_discharge.nsg13_lv_nmos[ids]))*1e9
+  echo "leak_out_{$mode}_na = $&leak_out"
   let ifoot = @n.x1.xmfoot.nsg13_lv_nmos[ids]
   if $level = 0
     let leak_fb = vecmax(abs(ilink))*1e9

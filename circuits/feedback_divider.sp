@@ -58,6 +58,14 @@ xmfoot foot RANGE VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 $ 70 Ohm at slow corne
 * long channels in this kit at 85 C.
 xmlink tap RANGE FB VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ 1.4 kOhm at FB 0.4 V, slow corner, 1.08 V
 
+* Buffer EN
+xn_enable en_n EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ least off leakage at 85 C in this kit
+xp_enable en_n EN VDD VDD sg13_lv_pmos w=0.15u l=1u $ 56 pA off at the fast corner
+
+* Discharge OUT while off
+* Minimum length, because this kit's longer NMOS leak more at 85 C.
+xn_discharge OUT en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 3.2 kOhm on at the slow corner and 1.08 V, 0.39 nA off at 0.8 V at the fast corner
+
 * wire loads
 cw_t1 t1 VSS 1f $ wire load estimate
 cw_t2 t2 VSS 1f $ wire load estimate
@@ -99,5 +107,7 @@ cw_tap tap VSS 1f $ wire load estimate
 cw_foot foot VSS 1f $ wire load estimate
 cw_fb FB VSS 3f $ wire load estimate
 cw_range RANGE VSS 2f $ wire load estimate
+cw_en EN VSS 1f $ wire load estimate
+cw_en_n en_n VSS 1f $ wire load estimate
 
 .ends feedback_divider
