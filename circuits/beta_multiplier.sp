@@ -12,8 +12,7 @@ xp_copy VBN vbp VDD VDD sg13_lv_pmos w=4u l=4u     $ matches diode
 * Narrow device sets VBN
 * Each NMOS unit is a self-cascoded pair with a wide short top device, because a single halo device changes its weak-inversion current by half between 0.2 V and 0.8 V of drain voltage.
 xn_narrow VBN VBN narrow VSS sg13_lv_nmos w=16u l=1u    $ unit top, cascodes the bottom
-xn_narrow_bottom narrow VBN narrow_foot VSS sg13_lv_nmos w=4u l=2u    $ unit bottom, weak inversion
-xn_foot_narrow narrow_foot EN VSS VSS sg13_lv_nmos w=1u l=0.13u    $ equal to the wide footer, so their drops of 0.27 and 0.26 mV at the fast corner cancel in the loop
+xn_narrow_bottom narrow VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom, weak inversion
 
 * Wide device of eight units over the source resistor
 xn_wide1 vbp VBN wide1 VSS sg13_lv_nmos w=16u l=1u    $ unit top
@@ -32,8 +31,7 @@ xn_wide7 vbp VBN wide7 VSS sg13_lv_nmos w=16u l=1u    $ unit top
 xn_wide7_bottom wide7 VBN src VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
 xn_wide8 vbp VBN wide8 VSS sg13_lv_nmos w=16u l=1u    $ unit top
 xn_wide8_bottom wide8 VBN src VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
-xr_source src wide_foot VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA unit current
-xn_foot_wide wide_foot EN VSS VSS sg13_lv_nmos w=1u l=0.13u    $ 0.26 mV at 0.38 uA at the fast corner; 0.5 um wide dropped 0.54 mV
+xr_source src VSS VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA unit current
 
 * Detect the zero-current state
 * Twenty long PMOS with grounded gates in series pull the detect node up. While
@@ -84,6 +82,9 @@ xn_clamp detect en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ 0.43 nA into a st
 xn_start vbp detect VBN VSS sg13_lv_nmos w=1u l=2u    $ 2 um long for under 0.3 nA of leakage at 85 C once the core runs, and still over 15 uA into VBN while detect is high
 
 * Hold the core at zero current
+* The branches have no footers. A footer on EN under the source resistor made
+* the operating point of the whole buffer settle at zero current at the slow
+* corner, so the wide units leak in power-down instead.
 * The NMOS switches of this block are minimum length, because a longer halo
 * NMOS leaks more: 0.15 um by 0.5 um leaked 5.5 nA at the fast corner.
 xn_hold_vbn VBN en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ 0.23 nA into VBN in run at the fast corner, 0.06% of the 376 nA unit; 0.5 um long it leaked 3.6 nA
@@ -115,6 +116,4 @@ cw_pull19 pull19 VSS 0.5f   $ wire and junction load estimate
 cw_chain_end chain_end VSS 0.5f    $ wire and junction load estimate
 cw_detect detect VSS 1f $ wire load estimate
 cw_en_n en_n VSS 1f    $ wire load estimate
-cw_narrow_foot narrow_foot VSS 1f    $ wire load estimate
-cw_wide_foot wide_foot VSS 1f    $ wire load estimate
 .ends beta_multiplier

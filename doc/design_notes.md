@@ -694,3 +694,104 @@ an EN port, and puts a drop under one half of the last mirror that must be
 matched in the other half. The cores are kept as they are in this change, so
 off_supply_typical (both buffers) and balnest_heavy's off_supply stay open in
 signoff/pending with their figures.
+
+## The chain switch drops most of the chain's voltage in run
+
+Seen: the start-up chain's series PMOS (gate EN_n, at the detect end) drops
+469 mV of 724 mV at tt and 388 mV of 927 mV at the fast corner while the core
+runs, against the plan's budget of a twentieth of the chain's drop.
+
+Cause: while the core runs the sense device holds detect a few millivolts
+above VSS, so the switch, with its gate at VSS, works in weak inversion and
+takes its share of the chain's tiny current like one more chain device.
+
+Fix: none. The budget exists so that the switch does not weaken the pull-up
+while the core is stuck, and there it drops 1.7 mV of 470 mV at the fast
+corner and 4.1 mV of 554 mV at ff, 85 C, 1.08 V (a 134th). In run the drop
+only lowers the chain current, by 0.15 nA at tt. It stays in signoff/pending
+as chain_switch_drop_in_run.
+
+## The charged start-up chain draws its gate current in power-down
+
+Seen: with EN low the reference drew 2.41 nA at tt and 18.8 nA at the fast
+corner (a bench with the block on its own supply), where the plan counted
+the charged chain as drawing nothing.
+
+Cause: the chain's twenty 0.15 µm by 10 µm PMOS hold their gates at VSS with
+their channels near VDD, and 30 µm² of thin oxide tunnels 1.9 nA at tt and
+7.3 nA at the fast corner. The start device leaks a further 8.4 nA at the
+fast corner, since power-down holds vbp at VDD and VBN at VSS across it.
+
+Fix: kept, since it is a quarter of the 10 nA off budget at tt. Tying the
+chain gates to EN_n removed it (0.40 nA at tt in a scratch copy), but the
+chain then emptied in power-down and the start delay at the slow corner rose
+from 28 ns to 2.06 µs.
+
+## Longer NMOS switches leaked more
+
+Seen: a detect clamp of 0.15 µm by 4 µm leaked 3.0 nA into detect at the
+fast corner, a 0.5 µm long VBN hold 3.6 nA, and long devices gated by EN_n
+drew 0.5 to 0.8 nA of gate current at tt.
+
+Cause: this kit's halo NMOS leaks more at longer channel lengths in the
+hundreds-of-nanometres range at 85 C, and a long gate over the channel
+tunnels in proportion to its area.
+
+Fix: every NMOS switch of the power-down is 0.13 µm long. The clamp leaks
+0.43 nA, a 55th of the sense device's 23.6 nA at the fast corner.
+
+## The startup benches lost their operating point
+
+Seen: with the new devices, start_release at the slow corner failed outright
+in 1 of 60 mismatch runs, and 8 of 62 runs and the four-step startup bench
+at slow fell back to a transient operating point.
+
+Cause: the operating point solved the forced stuck reference and the held
+buffer together, and the held buffer's many near-floating power-down nodes
+made gmin and source stepping fail.
+
+Fix: the forced stuck reference has its own supply and EN resistor, and the
+held buffer is unpowered until the transient starts. Every run now converges
+without source stepping.
+
+## The EN hold as a long always-on chain
+
+Seen: a 500 µm chain of NMOS with their gates at VDD, the plan's first choice
+for the EN hold, let an open EN float to 0.55 V at the fast corner.
+
+Cause: the chain's gate current tunnels into its channel, and with the
+chain's resistance it lifts the pin.
+
+Fix: the EN and RANGE holds are keepers. A two-device NMOS stack from the pin
+to VSS is on while the block's own buffer reads the pin low (EN_n high, and
+for RANGE also range_n high), so it holds an open pin low from power-up and
+lets a pin driven high draw 0.46 nA of leakage at the fast corner. A pin that
+is driven high and then released is not pulled low; it stays where leakage
+takes it. The RANGE keeper acts only in power-down, because in run its snap
+on the RANGE edge stopped 8 of 90 mismatch samples of the bias-mirror bench
+on a timestep too small; there the VBN-gated hold keeps an open RANGE low.
+
+## The discharge bench lost its operating point at the slow corner
+
+Seen: the first discharge bench started from an operating point with OUT set
+to 0.8 V, and at the slow corner gmin and source stepping failed, so the
+buffers were not running when EN fell and no figure was printed.
+
+Cause: the same fragile operating point of the joined power-down blocks as
+in the startup benches.
+
+Fix: both discharge benches power up from zero (`uic`) with OUT held at 0.8 V
+by its initial value and EN falling at 200 µs. Both buffers then run at
+0.795 V to 0.797 V before the edge at every corner.
+
+## The power-down benches were slow and read an unsettled current
+
+Seen: the first power_down deck took 6 min 44 s at tt, and at the slow corner
+the off current still moved 7% between 200 µs and 400 µs after EN fell.
+
+Cause: a 100 ns step limit over 3 ms of six buffers, and nodes at the slow
+corner that settle through leakage over about a millisecond.
+
+Fix: a 10 µs step limit in the quiet off phase (13 s at tt), and the current
+is read 1.1 ms to 1.9 ms after the edge from two 400 µs windows that must
+agree within 5% or 0.1 nA, or no figure is printed.
