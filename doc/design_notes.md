@@ -795,3 +795,21 @@ corner that settle through leakage over about a millisecond.
 Fix: a 10 µs step limit in the quiet off phase (13 s at tt), and the current
 is read 1.1 ms to 1.9 ms after the edge from two 400 µs windows that must
 agree within 5% or 0.1 nA, or no figure is printed.
+
+## A footer in the reference lost the buffer's operating point
+
+Seen: with NMOS footers on EN under the source resistor and under the narrow
+branch, as the plan has them, `signoff run signoff/balnest.toml` found no
+figures at the slow corner in every bench that starts from an operating
+point (loop, settle, accuracy, and 50 of 150 offset samples). ngspice's gmin
+and source stepping failed and its transient fallback left the reference at
+zero current.
+
+Cause: the footer under the source resistor. A footer under the narrow branch
+alone, a 4 µm footer, and a drain switch above the wide units were tried;
+only the bench with no switch in the wide branch found the running state in
+every case.
+
+Fix: the reference has no footers. The narrow branch needs none, since its
+drain is VBN, which power-down holds at VSS, and the wide units leak from vbp
+in power-down instead. The off current figures below are with that leakage.
