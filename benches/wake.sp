@@ -34,6 +34,11 @@ save @n.xfast.xreference.xp_diode.nsg13_lv_pmos[ids] @n.xeconomy.xreference.xp_d
 echo "wake: EN rises at 50 us, 1.2 ms run after it"
 tran 1u 1.25m 0 1u
 
+* Keep OUT for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(out_economy) v(out_fast)
+
 * Times count from the middle of the driven EN edge
 let edge = 50.005u
 

@@ -384,3 +384,80 @@ Review of the four-step variant as built
        sign-off run (limit 15%, aim 5%); tests/test_model.py checks the
        curve's reading against a known sweep and the stand-in core's 40 µA
        and 20 µA limits.
+
+Review of the power-down plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - tt, 1.2 V, 27 C, EN low, RANGE high, IN at 0.4 V. The reference's wide
+       units and the nine fast units, whose drain switch RANGE held on, would
+       leak about 11 nA before any inverter, hold or amplifier leakage.
+     - high
+     - The fast drain switch takes RANGE and EN together, a series switch
+       opens the economy strings, VBT is pulled to VDD and VBN to VSS. The
+       reference's footers are left out (see the design notes). A bench with
+       each block on its own supply (EN low, RANGE low, IN at 0.4 V) reads
+       7.7 nA in the reference, 2.0 nA in the bias mirrors, 0.02 nA in the
+       divider and 19.5 nA (balnest) or 37.9 nA (balnest_heavy) in the
+       amplifier at tt, and 110, 48, 0.6 and 653 or 1540 nA at the fast
+       corner (scratch runs at commit 5d79755). The amplifier's share is the
+       left last-mirror stacks' own leakage, not the tails', and is not met:
+       ``off_supply_typical`` of both buffers and ``off_supply`` of
+       balnest_heavy stay in signoff/pending.
+     - ``off_supply_typical`` (tt) and ``off_supply`` (every corner) in both
+       configurations, the worst of EN low and EN open with RANGE low, high
+       and open (``power_down``).
+   * - P2
+     - ff, 85 C, 1.32 V with the detect clamp left out. The chain's charge
+       leaks off detect in 10 µs to 20 µs, so that fault does not fail at
+       every corner.
+     - medium
+     - The planted fault of the mode is the discharge switch's gate on EN
+       instead of EN_n. The clamp stays.
+     - ``tests/faults/discharge_gate_on_en.patch`` on ``off_discharge`` in
+       both configurations, in every sign-off run. The off current 10 ms
+       after EN falls at the slow corner is a case of ``make mode-changes``
+       (doc/mode_changes.md).
+   * - P3
+     - Slow corner, 1.08 V, 10 nF from 0.8 V to 10 mV. A 20 kΩ switch takes
+       1.01 ms to 1.12 ms.
+     - medium
+     - The discharge switch is 0.3 µm by 0.13 µm, 3.2 kΩ at the slow corner
+       and 1.08 V, and leaks 0.39 nA at OUT = 0.8 V in run at the fast
+       corner.
+     - ``off_discharge`` at every corner in both configurations
+       (``discharge``: balnest into 10 nF, balnest_heavy into 100 nF).
+   * - P4
+     - The held start at ff, 85 C, 1.08 V. A clamp leaking 1% of a unit
+       would eat a quarter to two fifths of the sense device's pull on a
+       stuck detect.
+     - medium
+     - The clamp is 0.15 µm by 0.13 µm and leaks 0.43 nA into a stuck detect
+       at the fast corner, a 55th of the sense device's 23.6 nA, and 0.35 nA
+       at ff, 85 C, 1.08 V, a 58th. The chain's series PMOS drops 4.1 mV of
+       the chain's 554 mV in the stuck state there. Its drop in run misses
+       the plan's twentieth (signoff/pending, chain_switch_drop_in_run).
+     - ``startup`` at every corner in both configurations. The held start at
+       ff, 85 C, 1.08 V, run once with a scratch corner: detect stuck at
+       0.522 V, start drive 16.7 µA, held case 0.552 µA at 100 ns, against
+       0.536 V, 17.8 µA and 0.571 µA without the clamp and the switch
+       (both runs before the reference's footers were taken out).
+   * - P5
+     - Slow corner, EN low long enough for the chain to discharge. With the
+       switch at the top of the chain, the chain's 0.5 pF would fill through
+       200 µm of channel in 5 µs to 6 µs before the core starts.
+     - low
+     - The series PMOS sits at the detect end of the chain, so the chain
+       stays charged in power-down and release starts as the held case does.
+     - ``wake`` prints the start delay from the EN edge to the reference
+       passing 0.1 µA beside ``wake_fast`` and ``wake_economy``; the
+       2 µs EN pulse of ``make mode-changes`` restarts the reference.

@@ -51,7 +51,10 @@ SIMULATIONS = {
     "accuracy": ["--corner", ",".join(CORNERS)],
     "supply": ["--corner", "tt", "--at", f"vdd={sweep(SUPPLIES)}", "--at", f"temp={sweep(TEMPERATURES)}"],
     "noise": ["--corner", ",".join(CORNERS)],
+    "wake": ["--corner", ",".join(CORNERS)],
 }
+# EN rises at 50 us in the wake benches
+WAKE_EDGE = 50e-6
 # Runs for tables rather than plots: name, bench and options
 TABLE_SIMULATIONS = {
     "supply_corners": ("supply", ["--corner", ",".join(CORNERS)]),
@@ -64,6 +67,7 @@ HEAVY_STEP_WINDOWS = {"economy": 1500e-6, "fast": 150e-6}
 HEAVY_SIMULATIONS = {
     "heavy_loop": ("loop", ["--corner", "tt", "--at", f"cload={sweep(HEAVY_LOADS)}"]),
     "heavy_settle": ("settle", ["--corner", ",".join(CORNERS)]),
+    "heavy_wake": ("wake", ["--corner", ",".join(CORNERS)]),
 }
 
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -260,6 +264,15 @@ def settle_data(data, out=None):
     return found
 
 
+def wake_data(data, out=None):
+    """Time and both outputs of the wake bench at each corner, with the load."""
+    found = {}
+    for corner, folder in one_run_a_corner(data, "wake", out).items():
+        table = measure.read_table(os.path.join(folder, "wake.txt"), ["time", "v(out_economy)", "v(out_fast)"])
+        found[corner] = (table, deck_parameter(folder, "cload"))
+    return found
+
+
 def accuracy_data(data):
     """IN and OUT - 2*IN of both ranges at each corner, with the run's supply and load."""
     found = {}
@@ -401,6 +414,22 @@ def plot_settle(steps, path, footnote, windows=STEP_WINDOWS):
     finish(figure, path, footnote)
 
 
+def plot_wake(wakes, path, footnote, edge=WAKE_EDGE):
+    figure, axes = new_figure(1, 2, sharey=True)
+    load = loads_label(load for _, load in wakes.values())
+    for column, name in enumerate(RANGES):
+        for corner, (table, _) in wakes.items():
+            keep = table["time"] >= edge - 20e-6
+            axes[column].plot(1e6 * (table["time"][keep] - edge), table[f"v(out_{name})"][keep],
+                              color=COLOURS[corner], label=corner)
+        axes[column].set_title(f"{name} range, {load}")
+        axes[column].set_xlabel("time from EN rising (us)")
+        axes[column].set_ylabel("OUT (V)")
+        axes[column].grid(True, linewidth=0.3)
+        axes[column].legend(fontsize=6)
+    finish(figure, path, footnote)
+
+
 def plot_accuracy(errors, limits, path, footnote):
     figure, axes = new_figure(1, 2, sharey=True)
     load = loads_label(entry[3] for entry in errors.values())
@@ -493,6 +522,8 @@ def read_all(data):
         "noise": noise_data(data),
         "heavy_loop": loop_data(data, HEAVY_LOADS, "heavy_loop"),
         "heavy_settle": settle_data(data, "heavy_settle"),
+        "wake": wake_data(data),
+        "heavy_wake": wake_data(data, "heavy_wake"),
     }
 
 
@@ -510,6 +541,7 @@ def write_plots(data, folder=PLOTS, config=CONFIG, document=DOCUMENT):
     plot_supply(found["supply"], row_limits(rows, "supply", "max"), target["supply"], footnote("supply", commit, drawn))
     write_between_markers(document, supply_table(found["supply_corners"], found["supply"], commit),
                           SUPPLY_BEGIN, SUPPLY_END)
+    plot_wake(found["wake"], target["wake"], footnote("wake", commit, drawn))
     noise_limit = [row["max"] for row in rows if row["name"] == "noise_fast" and "max" in row]
     plot_noise(found["noise"], target["noise"], footnote("noise", commit, drawn),
                noise_limit[0] if noise_limit else None)
@@ -521,6 +553,7 @@ def write_plots(data, folder=PLOTS, config=CONFIG, document=DOCUMENT):
               HEAVY_LOADS)
     plot_settle(found["heavy_settle"], os.path.join(folder, "datasheet_heavy_settle.png"), heavy_notes["heavy_settle"],
                 HEAVY_STEP_WINDOWS)
+    plot_wake(found["heavy_wake"], os.path.join(folder, "datasheet_heavy_wake.png"), heavy_notes["heavy_wake"])
 
 
 # Simulations for the plots

@@ -277,3 +277,23 @@ def test_the_step_starts_where_the_deck_says(tmp_path):
 def test_a_step_without_its_windows_fails(tmp_path):
     with pytest.raises(MeasureError, match="no list of step windows"):
         datasheet.settle_data(settle_runs(tmp_path, None), "heavy_settle")
+
+
+def wake_runs(tmp_path, files):
+    top = os.path.join(tmp_path, "heavy_wake", "spec", "wake")
+    for corner in datasheet.CORNERS:
+        run_folder(top, corner, f"{PROCESSES[corner]}, 1.2 V, 27 C", {}, files)
+    return str(tmp_path)
+
+
+def test_the_wake_keeps_both_outputs_by_corner(tmp_path):
+    found = datasheet.wake_data(wake_runs(tmp_path, {"wake.txt": SETTLE.replace("0.45 0.45", "0 0.01")}), "heavy_wake")
+    table, load = found["fast"]
+    assert load == "1n"
+    assert list(table["v(out_economy)"]) == [0, 0.45, 0.6]
+    assert list(table["v(out_fast)"]) == [0.01, 0.6, 0.75]
+
+
+def test_a_wake_run_without_its_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such data file"):
+        datasheet.wake_data(wake_runs(tmp_path, {}), "heavy_wake")
