@@ -188,6 +188,9 @@ In the off state each block opens its NMOS branches with a series switch, pulls 
 | Condition | Behaviour | Shown by |
 |---|---|---|
 | RANGE left open | A weak NMOS pull-down in bias_mirrors, gated from VBN, holds the pin at VSS, so the buffer runs in economy. | `bias_mirrors` bench: `range_open_v` and `open_ratio` (tail current with the pin open over economy) at every corner |
+| EN left open | A keeper in bias_mirrors, on while the block reads EN low, holds the pin at VSS from power-up, so the buffer stays off. A pin that is driven high and then let go is not pulled low; it stays where leakage takes it. | `bias_mirrors` bench: `enable_open_v` at every corner; `power_down`: the EN-open cases |
+| RANGE left open while off | The VBN-gated hold lets go in power-down, so a second keeper, on only while EN is low and the block reads RANGE low, holds it at VSS. A RANGE pin driven high while off draws only leakage (about 18 nA from its driver at tt). | `bias_mirrors` bench: `range_off_open_v` and `range_off_high_na`; `power_down`: the RANGE-open cases |
+| EN changed while running, RANGE changed while off | The buffer turns off and discharges OUT, or wakes as from power-down; RANGE changes while off draw no more than the off current. | `make mode-changes`, recorded in doc/mode_changes.md |
 | RANGE changed while running | Bias and divider switch together, and OUT returns to twice IN within the settling time of the new range. | `function` (economy to fast) and `function_long` (both ways): the error after each settled step |
 | IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 10 mV of twice IN from IN = 50 mV to 550 mV, reads 11 mV (economy) and 18 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V (one run at commit 7e63fc6). Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
 | Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 62.6 degrees in economy and 63.2 degrees in fast, with the divider pole 4.7 and 5.8 times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run at commit 7e63fc6 |

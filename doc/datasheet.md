@@ -35,6 +35,7 @@ The buffer uses sg13_lv transistors and the kit's rhigh resistors only. It runs 
 | IN | input | 0.1 V to 0.4 V | DAC voltage, from a source of about 10 kΩ |
 | OUT | output | 0.2 V to 0.8 V | twice IN, into 0.1 nF to 10 nF |
 | RANGE | static input | VSS or VDD | low (or open) selects economy, high selects fast |
+| EN | static input | VSS or VDD | high runs the buffer; low or open turns it off and pulls OUT to VSS |
 
 ## Operating conditions
 
@@ -116,6 +117,18 @@ The corner figures are from `signoff sim signoff/balnest.toml supply --corner tt
 
 <!-- end of supply -->
 
+## Power-down
+
+A low or open EN turns the buffer off. The reference, the bias mirrors and the amplifier then carry no bias current, and a switch of about 3 kΩ at the slow corner pulls OUT to VSS. RANGE keeps its meaning while EN is high.
+
+| EN | RANGE | State |
+|---|---|---|
+| low or open | any, open too | off |
+| high | low or open | economy |
+| high | high | fast |
+
+You can leave EN open where a lane is never used, since a keeper holds an open pin low from power-up. Drive EN from a rail, because a pin that is driven high and then let go stays high. When EN rises, the reference starts within a fraction of a microsecond, and OUT slews from 0 V and settles as after a step, so the wake time is close to the slew time of 0.8 V into your load. The off current, the wake times and the discharge time of both buffers at tt, slow and fast are rows of the electrical characteristics below (off_supply, enable_hold, wake_fast, wake_economy, off_discharge).
+
 ## Typical performance curves
 
 The plots are drawn by `scripts/datasheet.py` from `make datasheet-data`, and the model's plots by `scripts/model_records.py` from `make model-records`. Each plot names in its footnote or its record the command and commit that made it.
@@ -135,6 +148,10 @@ OUT − 2·IN across the input range in both ranges at the three corners, at 1.0
 Supply current against supply voltage and temperature at the typical process. The specification's supply limits hold at 1.2 V and 27 C. At 85 C the reference current rises with the rhigh source resistor's temperature, and the buffer draws 9.35 µA in economy and 76.7 µA in the fast range at 1.2 V.
 
 ![Supply current](datasheet_supply.png)
+
+OUT after EN rises through 10 kΩ, from the off state into 1 nF with IN at 0.4 V, in both ranges at the three corners.
+
+![Wake from power-down](datasheet_wake.png)
 
 Input-referred noise in the fast range at the three corners, divider included, from `.noise`. Flicker noise of the small input units dominates below about 50 kHz.
 
@@ -244,6 +261,10 @@ The 0.3 V output step of balnest_heavy into 10 nF in both ranges at the three co
 
 ![Output step of balnest_heavy](datasheet_heavy_settle.png)
 
+OUT of balnest_heavy after EN rises through 10 kΩ, from the off state into 10 nF with IN at 0.4 V, in both ranges at the three corners.
+
+![Wake of balnest_heavy from power-down](datasheet_heavy_wake.png)
+
 ## Using the symbol
 
 `xschem/balnest.sym` places the buffer in a chip-level schematic. Its pins are VDD, VSS, IN, OUT and RANGE in the order of the `balnest` subcircuit, and it netlists as a call to that subcircuit with an `.include` of `circuits/balnest.sp` and of the four block files. To use it, add `set BALNEST_ROOT /path/to/balnest` and `append XSCHEM_LIBRARY_PATH :$BALNEST_ROOT/xschem` to your xschemrc after the kit's own settings. `make schematic-check` netlists the testbench `xschem/balnest_tb.sch` in batch mode and runs it in ngspice at the typical corner.
@@ -261,4 +282,4 @@ Both amplifier cores are drawn from the kit's Magic device generators by one row
 These items are open, and each is listed in `signoff/pending`.
 
 - At the slow corner the economy range slews more slowly than the range-switching sequence allows for a 0.6 V step into 10 nF, and 3 ms after the step OUT is still 27 mV short (`make crossings` at commit 10661ad). The main-function row holds at tt, and the specification's settling rows, stated at 1 nF, hold at every corner.
-- balnest_heavy's output stack keeps 27.8 mV of Vds − Vdsat at OUT = 0.2 V in the fast range at the sf, 85 C, 1.08 V crossing, against the project's own 30 mV (`make crossings` at commit 10661ad). Accuracy and gain still hold there.
+- The off current exceeds the project's 10 nA at tt in both buffers, and the 1 µA at the fast corner in balnest_heavy. The left last-mirror stacks of each amplifier core leak at zero gate voltage, and the output mirror copies that current into OUT. A footer under those stacks removes it, but it changes the drawn cores.
