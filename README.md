@@ -1,6 +1,6 @@
 # balnest
 
-balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copies an on-chip DAC voltage at a gain of two onto a pin that carries 0.1 nF to 10 nF of decoupling. The amplifier is a single-stage three-step nested-current-mirror (NCM) transconductor, so the pin capacitance sets the dominant pole and no compensation capacitor is needed. A constant-gm beta multiplier biases it, and the static pin RANGE scales every bias current, the divider current included, by ten. The circuit uses sg13_lv transistors and the kit's rhigh resistors only, for 1.08 V to 1.32 V and −20 C to 85 C. The amplifier core is drawn from the kit's Magic device generators, with its units in common centroid, and every row whose bench holds the core simulates its extraction. A Python model of the buffer's errors, slewing and noise takes its parameters from block simulations at each corner and is held to the transistors' fast-range settling. Its four-step variant, balnest_heavy, serves pins of 1 nF to 100 nF with the same pins and the same reference, bias and divider blocks, and its own four-step NCM amplifier (`circuits/ncm4_amplifier.sp`), drawn in the same way. The datasheet, written for users of both buffers, is `doc/datasheet.md`.
+balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copies an on-chip DAC voltage at a gain of two onto a pin that carries 0.1 nF to 10 nF of decoupling. The amplifier is a single-stage three-step nested-current-mirror (NCM) transconductor, so the pin capacitance sets the dominant pole and no compensation capacitor is needed. A constant-gm beta multiplier biases it, and the static pin RANGE scales every bias current, the divider current included, by ten. The circuit uses sg13_lv transistors and the kit's rhigh resistors only, for 1.08 V to 1.32 V and −20 C to 85 C. The amplifier core is drawn from the kit's Magic device generators, with its units in common centroid, and every row whose bench holds the core simulates its extraction. A Python model of the buffer's errors, slewing and noise takes its parameters from block simulations at each corner and is held to the transistors' fast-range settling. Its four-step variant, balnest_heavy, serves pins of 1 nF to 100 nF with the same pins and the same reference, bias and divider blocks, and its own four-step NCM amplifier (`circuits/ncm4_amplifier.sp`), drawn in the same way. Both buffers have a static enable pin EN: low or open turns every block off and pulls OUT to VSS, high runs the buffer. The datasheet, written for users of both buffers, is `doc/datasheet.md`.
 
 ![The drawn amplifier core](doc/ncm_amplifier_layout.png)
 
@@ -203,7 +203,7 @@ In the off state each block opens its NMOS branches with a series switch, pulls 
 
 You need the machine's own tools: ngspice 45 with OSDI, Magic, Netgen, KLayout and xschem, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the design. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Set up a fresh machine and run the buffer's main job, the whole buffer at the typical corner printing OUT against twice IN:
+Set up a fresh machine and run the buffers' main job, balnest and then balnest_heavy at the typical corner, each printing OUT against twice IN in both ranges. The Makefile takes the kit from /opt/pdk unless PDK_ROOT names another folder:
 
 ```
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make demo
@@ -226,6 +226,7 @@ While designing, `make sim BENCH=loop CORNER=slow` draws and extracts both cores
 | `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges, the heavy variant's shortest benches there, and the range-switching sequence at the slow and fast corners, and writes doc/crossings.md, outside CI |
 | `make results` | writes the two tables above from the last sign-off runs |
 | `make schematic-check` | netlists xschem/balnest_tb.sch with xschem into build/xschem/ and runs it in ngspice; fails unless OUT ends within 20 mV of twice IN (part of `make test`) |
+| `make mode-changes` | runs the EN and RANGE mode changes of both buffers (a 2 µs EN pulse, RANGE toggled while off, EN with supply ramps, EN falling during a step, the off current 10 ms after EN falls at the slow corner) and writes doc/mode_changes.md, outside CI |
 | `make model-records` | settling against load and the noise spectrum from the model at tt, with transistor points, into doc/model_records.md and two plots, outside CI |
 | `make datasheet-data` | runs the datasheet's plot and supply simulations of both buffers one at a time into build/datasheet/, outside CI |
 | `make datasheet COMMIT=<hash>` | redraws the datasheet plots in doc/, writes its supply table from the plot data, and writes its two tables of characteristics from the last sign-off runs, which COMMIT names |

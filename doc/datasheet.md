@@ -281,5 +281,5 @@ Both amplifier cores are drawn from the kit's Magic device generators by one row
 
 These items are open, and each is listed in `signoff/pending`.
 
-- At the slow corner the economy range slews more slowly than the range-switching sequence allows for a 0.6 V step into 10 nF, and 3 ms after the step OUT is still 27 mV short (`make crossings` at commit 10661ad). The main-function row holds at tt, and the specification's settling rows, stated at 1 nF, hold at every corner.
+- At the slow corner the economy range slews more slowly than the range-switching sequence allows for a 0.6 V step into 10 nF, and 3 ms after the step OUT is still 27.1 mV short (`make crossings` at commit 5d79755). The main-function row holds at tt, and the specification's settling rows, stated at 1 nF, hold at every corner.
 - The off current exceeds the project's 10 nA at tt in both buffers, and the 1 µA at the fast corner in balnest_heavy. The left last-mirror stacks of each amplifier core leak at zero gate voltage, and the output mirror copies that current into OUT. A footer under those stacks removes it, but it changes the drawn cores.
