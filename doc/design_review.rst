@@ -354,7 +354,9 @@ Review of the four-step variant as built
        then reads 38.8 mV and 42.0 mV (``signoff sim`` of ``accuracy`` at
        that corner with the core extracted).
      - ``make crossings`` runs the crossing as ``slow_hot`` for both buffers
-       and records it in doc/crossings.md. ``signoff/ncm4_amplifier.toml``
+       and records it in doc/crossings.md; at 5d79755 balnest_heavy reads
+       38.8 mV (fast) and 42.0 mV (economy) there, and 41.5 mV at sf_hot,
+       where it read 27.8 mV before. ``signoff/ncm4_amplifier.toml``
        judges the redrawn core (DRC, LVS, core gain).
    * - V2
      - ``crossings.py --reuse`` over a run whose bench failed exited 0, and
