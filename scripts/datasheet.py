@@ -397,37 +397,39 @@ def plot_loop(curves, path, footnote, loads=LOADS):
     finish(figure, path, footnote)
 
 
-def plot_settle(steps, path, footnote, windows=STEP_WINDOWS):
-    figure, axes = new_figure(1, 2)
-    load = loads_label(load for _, load, _ in steps.values())
+def plot_outputs(curves, load, xlabel, path, footnote, sharey=False):
+    """OUT of both ranges side by side, one curve a corner: curves[range] is a list of (corner, time, OUT)."""
+    figure, axes = new_figure(1, 2, sharey=sharey)
     for column, name in enumerate(RANGES):
+        for corner, times, outputs in curves[name]:
+            axes[column].plot(times, outputs, color=COLOURS[corner], label=corner)
+        axes[column].set_title(f"{name} range, {load}")
+        axes[column].set_xlabel(xlabel)
+        axes[column].set_ylabel("OUT (V)")
+        axes[column].grid(True, linewidth=0.3)
+        axes[column].legend(fontsize=6)
+    finish(figure, path, footnote)
+
+
+def plot_settle(steps, path, footnote, windows=STEP_WINDOWS):
+    curves = {name: [] for name in RANGES}
+    for name in RANGES:
         window = windows[name]
         for corner, (table, _, start) in steps.items():
             keep = (table["time"] >= start - 0.05 * window) & (table["time"] <= start + window)
-            axes[column].plot(1e6 * (table["time"][keep] - start), table[f"v(out_{name})"][keep],
-                              color=COLOURS[corner], label=corner)
-        axes[column].set_title(f"{name} range, {load}")
-        axes[column].set_xlabel("time from the input step (us)")
-        axes[column].set_ylabel("OUT (V)")
-        axes[column].grid(True, linewidth=0.3)
-        axes[column].legend(fontsize=6)
-    finish(figure, path, footnote)
+            curves[name].append((corner, 1e6 * (table["time"][keep] - start), table[f"v(out_{name})"][keep]))
+    load = loads_label(load for _, load, _ in steps.values())
+    plot_outputs(curves, load, "time from the input step (us)", path, footnote)
 
 
 def plot_wake(wakes, path, footnote, edge=WAKE_EDGE):
-    figure, axes = new_figure(1, 2, sharey=True)
-    load = loads_label(load for _, load in wakes.values())
-    for column, name in enumerate(RANGES):
+    curves = {name: [] for name in RANGES}
+    for name in RANGES:
         for corner, (table, _) in wakes.items():
             keep = table["time"] >= edge - 20e-6
-            axes[column].plot(1e6 * (table["time"][keep] - edge), table[f"v(out_{name})"][keep],
-                              color=COLOURS[corner], label=corner)
-        axes[column].set_title(f"{name} range, {load}")
-        axes[column].set_xlabel("time from EN rising (us)")
-        axes[column].set_ylabel("OUT (V)")
-        axes[column].grid(True, linewidth=0.3)
-        axes[column].legend(fontsize=6)
-    finish(figure, path, footnote)
+            curves[name].append((corner, 1e6 * (table["time"][keep] - edge), table[f"v(out_{name})"][keep]))
+    load = loads_label(load for _, load in wakes.values())
+    plot_outputs(curves, load, "time from EN rising (us)", path, footnote, sharey=True)
 
 
 def plot_accuracy(errors, limits, path, footnote):
