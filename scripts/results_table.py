@@ -161,7 +161,13 @@ def limit_text(row):
 
 
 def runs_at(row, corner):
-    """Whether a row runs at a corner: at every corner unless it lists its own."""
+    """Whether a row leaves a figure at a corner: at every corner unless it lists its own.
+
+    A row over mismatch samples without a statistic leaves none in values.csv,
+    only its verdict in the report.
+    """
+    if "samples" in row and "statistic" not in row:
+        return False
     return corner in row.get("corners", [corner])
 
 

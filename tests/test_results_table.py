@@ -49,6 +49,15 @@ def test_a_dash_only_where_the_row_does_not_run(tmp_path):
     assert "| settle | ≤ 60 us | 20 | — | failed | schematic |" in text
 
 
+def test_a_row_over_samples_has_no_figure_to_miss(tmp_path):
+    path = write_values(tmp_path, ["gain,tt,45,dB,schematic"])
+    rows = [{"name": "ratio", "min": 9, "max": 11, "samples": 30, "corners": ["tt", "slow", "fast"]},
+            {"name": "offset", "max": 4, "samples": 50, "statistic": "sigma", "corners": ["tt", "slow"]}]
+    text = results_table.table(rows, results_table.read_values(path))
+    assert "| ratio | 9 to 11 | — | — | — | no figure yet |" in text
+    assert "| offset | ≤ 4 | failed | failed | — | no figure yet |" in text
+
+
 @pytest.mark.parametrize("first, second", [(9.4, 10.3), (10.3, 9.4)])
 def test_a_band_takes_the_value_furthest_from_its_middle(first, second):
     assert results_table.worst(ROWS[2], [first, second]) == 9.4

@@ -22,7 +22,9 @@ balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copi
 Every row of `signoff/balnest.toml`: the locked limits of the specification,
 then the project's own rows. Each cell is the worst value at that corner over
 the row's loads and supplies, and "—" marks a corner at which the row does not
-run. "From" says where the figure came from: "extracted core" for a bench that
+run or a row that judges every mismatch sample, whose verdict is in the run's report and
+not in its list of figures, and "failed" a corner at which the row's bench
+ran and gave no figure. "From" says where the figure came from: "extracted core" for a bench that
 holds the amplifier core, which is then simulated from its layout with the
 other blocks from their schematics, and "schematic" for a bench of the
 reference and bias blocks alone. The figures are from `signoff run
@@ -34,108 +36,127 @@ the table again from the last run.
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | gain_fast | ≥ 40 dB | 46.48 | 48.33 | 44.25 | extracted core |
-| gain_economy | ≥ 40 dB | 51.61 | 52.67 | 47.02 | extracted core |
-| pm_fast | ≥ 60 deg | 76.94 | 77.75 | 76.19 | extracted core |
-| pm_economy | ≥ 60 deg | 76.57 | 77.51 | 80.22 | extracted core |
-| divider_pole_fast | ≥ 5 | 11.99 | 11.69 | 12.99 | extracted core |
-| divider_pole_economy | ≥ 5 | 9.641 | 10.36 | 12.05 | extracted core |
-| settle_fast | ≤ 60 us | 12.67 | 21.01 | 7.829 | extracted core |
+| gain_economy | ≥ 40 dB | 51.61 | 52.67 | 47.01 | extracted core |
+| pm_fast | ≥ 60 deg | 76.94 | 77.75 | 76.2 | extracted core |
+| pm_economy | ≥ 60 deg | 76.57 | 77.51 | 80.24 | extracted core |
+| divider_pole_fast | ≥ 5 | 11.99 | 11.69 | 13 | extracted core |
+| divider_pole_economy | ≥ 5 | 9.643 | 10.36 | 12.08 | extracted core |
+| settle_fast | ≤ 60 us | 12.67 | 21.01 | 7.794 | extracted core |
 | settle_economy | ≤ 600 us | 101.9 | 183.2 | 59.58 | extracted core |
-| accuracy_fast | ≤ 20 mV | 5.475 | 4.868 | 6.737 | extracted core |
-| accuracy_economy | ≤ 20 mV | 2.799 | 2.912 | 3.733 | extracted core |
-| offset_fast | ≤ 4 mV | 2.102 | 2.09 | 2.115 | extracted core |
-| offset_economy | ≤ 4 mV | 1.154 | 1.145 | 1.199 | extracted core |
+| accuracy_fast | ≤ 20 mV | 5.475 | 4.863 | 6.739 | extracted core |
+| accuracy_economy | ≤ 20 mV | 2.799 | 2.863 | 3.743 | extracted core |
+| offset_fast | ≤ 4 mV | 2.135 | 2.157 | 2.109 | extracted core |
+| offset_economy | ≤ 4 mV | 1.04 | 1.05 | 1.013 | extracted core |
 | mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
-| supply_economy | ≤ 9 uA | 5.482 | — | — | extracted core |
+| supply_economy | ≤ 9 uA | 5.48 | — | — | extracted core |
 | supply_fast | ≤ 66 uA | 52.01 | — | — | extracted core |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | extracted core |
-| function | ≤ 20 mV | 2.984 | 3.347 | 2.468 | extracted core |
+| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3835 | extracted core |
+| function | ≤ 20 mV | 2.984 | 3.347 | 2.471 | extracted core |
 | function_typical | ≤ 20 mV | 4.807 | — | — | extracted core |
-| model_settling | ≤ 15 % | 2.628 | 4.466 | 3.176 | model |
+| model_settling | ≤ 15 % | 0.5315 | 0.7799 | 1.548 | model |
 | gain_economy_typical (stretch) | ≥ 50 dB | 51.61 | — | — | extracted core |
 | noise_fast (stretch) | ≤ 150 nV/rtHz | 105.2 | 99.49 | 113.1 | extracted core |
-| tail_ratio | 9 to 11 | 10.28 | 10.14 | 9.798 | extracted core |
-| tail_ratio_mismatch | 9 to 11 | 10.57 | 10.49 | 9.583 | extracted core |
-| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | extracted core |
-| start_idle | ≤ 1 nA | 0.0003163 | 9.47e-08 | 0.1928 | extracted core |
+| tail_ratio | 9 to 11 | 10.28 | 10.14 | 9.802 | extracted core |
+| tail_ratio_mismatch | 9 to 11 | — | — | — | no figure yet |
+| startup_idle | ≤ 50 nA | 29.32 | 20.9 | 37.56 | extracted core |
+| start_idle | ≤ 1 nA | 0.0003158 | 9.425e-08 | 0.193 | extracted core |
 | start_release | ≥ 1 | — | 1 | — | extracted core |
-| overshoot_fast | ≤ 8.8 % | 1.212e-06 | 2.318e-06 | 0.004703 | extracted core |
-| overshoot_economy | ≤ 8.8 % | 8.245e-06 | 6.932e-06 | 7.675e-06 | extracted core |
-| divider_pole_fast_ends | ≥ 5 | 11.81 | 11.65 | 12.83 | extracted core |
-| divider_pole_economy_ends | ≥ 5 | 9.624 | 10.45 | 11.98 | extracted core |
+| overshoot_fast | ≤ 8.8 % | 8.081e-07 | 1.109e-06 | 0.004498 | extracted core |
+| overshoot_economy | ≤ 8.8 % | 6.033e-06 | 1.045e-05 | 5.655e-06 | extracted core |
+| divider_pole_fast_ends | ≥ 5 | 11.82 | 11.65 | 12.84 | extracted core |
+| divider_pole_economy_ends | ≥ 5 | 9.626 | 10.45 | 12 | extracted core |
 | gain_fast_ends | ≥ 40 dB | 43.73 | 46.6 | 40.71 | extracted core |
-| gain_economy_ends | ≥ 40 dB | 48.91 | 51.18 | 43.1 | extracted core |
-| headroom_m9_fast | ≥ 30 mV | 57.89 | 71.19 | 31.47 | extracted core |
-| headroom_m10_fast | ≥ 30 mV | 117.1 | 156.3 | 54.26 | extracted core |
-| headroom_tail_fast | ≥ 30 mV | 81.06 | 75.22 | 61.47 | extracted core |
-| headroom_m9_economy | ≥ 30 mV | 65.35 | 74.53 | 49.9 | extracted core |
-| headroom_m10_economy | ≥ 30 mV | 170.4 | 190.8 | 140.1 | extracted core |
-| headroom_tail_economy | ≥ 30 mV | 202 | 165 | 233.3 | extracted core |
+| gain_economy_ends | ≥ 40 dB | 48.91 | 51.18 | 43.09 | extracted core |
+| headroom_m9_fast | ≥ 30 mV | 57.89 | 71.19 | 31.49 | extracted core |
+| headroom_m10_fast | ≥ 30 mV | 117.1 | 156.3 | 54.34 | extracted core |
+| headroom_tail_fast | ≥ 30 mV | 81.06 | 75.22 | 61.63 | extracted core |
+| headroom_m9_economy | ≥ 30 mV | 65.35 | 74.53 | 49.91 | extracted core |
+| headroom_m10_economy | ≥ 30 mV | 170.4 | 190.8 | 140.2 | extracted core |
+| headroom_tail_economy | ≥ 30 mV | 202 | 165.1 | 233.4 | extracted core |
+| off_supply_typical | ≤ 10 nA | 29.17 | — | — | extracted core |
+| off_supply | ≤ 1000 nA | 29.17 | 0.8739 | 812 | extracted core |
+| enable_hold | ≤ 50 nA | 0.01115 | 0.001457 | 0.5226 | extracted core |
+| wake_fast | ≤ 100 us | 23.72 | 42.66 | 13.13 | extracted core |
+| wake_economy | ≤ 1000 us | 221 | 413.9 | 111.5 | extracted core |
+| off_discharge | ≤ 1000 us | 145 | 219.3 | 125.3 | extracted core |
 
 <!-- end of results -->
 
-The table comes from `.ci/run` of commit 58ffc38 in a fresh clone, with an
-empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF PASS`,
-with every row met at every corner, the stretch rows included. The model row
-`model_settling` reads 2.6% at tt, 4.5% at slow and 3.2% at fast. The same
+The table comes from `.ci/run` of commit 165ffc5 in a fresh clone, with an
+empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`:
+every row is met at every corner but two, both listed in `signoff/pending`.
+The off current at tt (off_supply_typical) reads 29.2 nA against 10 nA,
+because the amplifier core leaks at zero bias (see the design notes), and one
+of the 90 mismatch runs of tail_ratio_mismatch stops on a timestep too small
+at the RANGE edge, so that row reads failed at tt. The model row
+`model_settling` reads 0.53% at tt, 0.78% at slow and 1.55% at fast. The same
 run's `signoff run signoff/ncm_amplifier.toml` ended in `SIGNOFF PASS` for
 the drawn core alone (DRC, LVS, the core's gain rows and the planted layout
 fault), with an area of 8968 µm². Every row at the crossings of the
-specification's ranges, outside CI, is in `doc/crossings.md`. Two figures
-there miss their rows and are listed in `signoff/pending`.
+specification's ranges, outside CI, is in `doc/crossings.md`, and one figure
+there misses its row (`signoff/pending`).
 
 ### balnest_heavy
 
 Every row of `signoff/balnest_heavy.toml` in the same form, from the same
-`.ci/run` of commit 58ffc38, whose `signoff run signoff/balnest_heavy.toml`
-ended in `SIGNOFF PASS`. The four-step core is drawn
+`.ci/run` of commit 165ffc5, whose `signoff run signoff/balnest_heavy.toml`
+ended in `SIGNOFF OPEN`: every row is met at every corner but the off current
+at tt (47.6 nA against 10 nA) and at the fast corner (1696 nA against
+1000 nA), both in `signoff/pending`. The four-step core is drawn
 (`layout/ncm4_amplifier.tcl`), and every row whose bench holds it simulates
 its extraction. Its own `signoff run signoff/ncm4_amplifier.toml` ended in
 `SIGNOFF PASS` (DRC, LVS and the core's gain rows) with an area of
-16524 µm².
+18105 µm², after its last-mirror stacks were widened for headroom at the slow,
+hot corner.
 
 <!-- heavy results: generated by scripts/results_table.py from the last sign-off run; do not edit -->
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| pm_fast | ≥ 60 deg | 80.97 | 81.57 | 80.02 | extracted core |
-| pm_economy | ≥ 60 deg | 81.72 | 82.07 | 84.39 | extracted core |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3838 | extracted core |
-| function | ≤ 20 mV | 1.072 | 1.312 | 1.642 | extracted core |
-| function_typical | ≤ 20 mV | 1.814 | — | — | extracted core |
-| model_settling | ≤ 15 % | 8.99 | 9.967 | 10.42 | model |
-| gain_fast | ≥ 40 dB | 54.72 | 56.81 | 51.06 | extracted core |
-| gain_economy | ≥ 40 dB | 58.49 | 60.05 | 52.14 | extracted core |
-| divider_pole_fast | ≥ 5 | 19.25 | 19.87 | 18.77 | extracted core |
-| divider_pole_economy | ≥ 5 | 17.3 | 18.94 | 20.86 | extracted core |
-| gain_fast_ends | ≥ 40 dB | 52.05 | 56.06 | 46.79 | extracted core |
-| gain_economy_ends | ≥ 40 dB | 55.82 | 59.23 | 47.57 | extracted core |
-| mirror_pole_nested_fast | ≥ 12 | 28.6 | 34.71 | 22.91 | extracted core |
-| mirror_pole_last_fast | ≥ 10 | 18.93 | 18.64 | 17.99 | extracted core |
-| mirror_pole_output_fast | ≥ 10 | 75.58 | 80.91 | 71.68 | extracted core |
-| mirror_pole_nested_economy | ≥ 12 | 49.97 | 58.7 | 51.49 | extracted core |
-| mirror_pole_last_economy | ≥ 10 | 16.29 | 15.33 | 27.33 | extracted core |
-| mirror_pole_output_economy | ≥ 10 | 135.2 | 140.4 | 183.2 | extracted core |
-| settle_fast | ≤ 120 us | 51.8 | 87.12 | 29.63 | extracted core |
-| settle_economy | ≤ 1200 us | 447.8 | 793.1 | 254.6 | extracted core |
-| overshoot_fast | ≤ 8.8 % | 5.12e-06 | 3.21e-06 | 7.549e-06 | extracted core |
-| overshoot_economy | ≤ 8.8 % | 1.083e-05 | 1.002e-07 | 6.636e-06 | extracted core |
-| accuracy_fast | ≤ 20 mV | 2.086 | 1.93 | 2.49 | extracted core |
-| accuracy_economy | ≤ 20 mV | 1.203 | 1.262 | 1.998 | extracted core |
-| headroom_out_fast | ≥ 30 mV | 48.37 | 49.43 | 36.31 | extracted core |
-| headroom_pout_fast | ≥ 30 mV | 147 | 176.4 | 98.59 | extracted core |
-| headroom_tail_fast | ≥ 30 mV | 117.4 | 104.3 | 109.2 | extracted core |
-| headroom_out_economy | ≥ 30 mV | 53.4 | 51.52 | 45.41 | extracted core |
-| headroom_pout_economy | ≥ 30 mV | 175 | 193.1 | 148.8 | extracted core |
-| headroom_tail_economy | ≥ 30 mV | 227.3 | 187 | 263.2 | extracted core |
-| offset_fast | ≤ 4 mV | 1.863 | 1.872 | 1.849 | extracted core |
-| offset_economy | ≤ 4 mV | 0.7838 | 0.7894 | 0.8017 | extracted core |
+| pm_fast | ≥ 60 deg | 80.28 | 81.2 | 79.74 | extracted core |
+| pm_economy | ≥ 60 deg | 80.93 | 81.67 | 84.35 | extracted core |
+| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3835 | extracted core |
+| function | ≤ 20 mV | 0.9058 | 1.289 | 2.461 | extracted core |
+| function_typical | ≤ 20 mV | 1.752 | — | — | extracted core |
+| model_settling | ≤ 15 % | 0.4317 | 0.2188 | 0.6598 | model |
+| gain_fast | ≥ 40 dB | 53.35 | 56.15 | 49.3 | extracted core |
+| gain_economy | ≥ 40 dB | 57.11 | 59.41 | 49.52 | extracted core |
+| divider_pole_fast | ≥ 5 | 18.57 | 19.78 | 18.84 | extracted core |
+| divider_pole_economy | ≥ 5 | 16.64 | 19.07 | 20.57 | extracted core |
+| gain_fast_ends | ≥ 40 dB | 50 | 54.67 | 45.04 | extracted core |
+| gain_economy_ends | ≥ 40 dB | 53.68 | 57.9 | 44.66 | extracted core |
+| mirror_pole_nested_fast | ≥ 12 | 27.43 | 34.26 | 22.87 | extracted core |
+| mirror_pole_last_fast | ≥ 10 | 16.26 | 16.7 | 15.72 | extracted core |
+| mirror_pole_output_fast | ≥ 10 | 75.35 | 82.13 | 74.45 | extracted core |
+| mirror_pole_nested_economy | ≥ 12 | 47.25 | 57.89 | 50.16 | extracted core |
+| mirror_pole_last_economy | ≥ 10 | 14.06 | 13.75 | 25.06 | extracted core |
+| mirror_pole_output_economy | ≥ 10 | 136.4 | 145.2 | 197.5 | extracted core |
+| settle_fast | ≤ 120 us | 50.39 | 85.46 | 29.48 | extracted core |
+| settle_economy | ≤ 1200 us | 422.4 | 775.5 | 245.5 | extracted core |
+| overshoot_fast | ≤ 8.8 % | 2.512e-06 | 3.812e-06 | 2.117e-06 | extracted core |
+| overshoot_economy | ≤ 8.8 % | 8.425e-06 | 5.812e-06 | 9.27e-06 | extracted core |
+| accuracy_fast | ≤ 20 mV | 2.106 | 1.938 | 2.671 | extracted core |
+| accuracy_economy | ≤ 20 mV | 1.15 | 1.253 | 3.403 | extracted core |
+| headroom_out_fast | ≥ 30 mV | 62.23 | 65.32 | 46.38 | extracted core |
+| headroom_pout_fast | ≥ 30 mV | 145.1 | 175.6 | 95.36 | extracted core |
+| headroom_tail_fast | ≥ 30 mV | 117.4 | 104.3 | 109.4 | extracted core |
+| headroom_out_economy | ≥ 30 mV | 66.94 | 67.19 | 56.81 | extracted core |
+| headroom_pout_economy | ≥ 30 mV | 174.5 | 192.9 | 146.9 | extracted core |
+| headroom_tail_economy | ≥ 30 mV | 227.3 | 187 | 263.3 | extracted core |
+| offset_fast | ≤ 4 mV | 2.009 | 2.026 | 1.989 | extracted core |
+| offset_economy | ≤ 4 mV | 0.8152 | 0.8319 | 0.7985 | extracted core |
 | mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
-| supply_economy | ≤ 9 uA | 5.777 | — | — | extracted core |
-| supply_fast | ≤ 66 uA | 55.36 | — | — | extracted core |
-| gain_economy_typical (stretch) | ≥ 50 dB | 58.49 | — | — | extracted core |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 61.05 | 61.45 | 60.68 | extracted core |
-| startup_idle | ≤ 50 nA | 29.47 | 21.02 | 37.71 | extracted core |
+| supply_economy | ≤ 9 uA | 6.044 | — | — | extracted core |
+| supply_fast | ≤ 66 uA | 57.47 | — | — | extracted core |
+| gain_economy_typical (stretch) | ≥ 50 dB | 57.11 | — | — | extracted core |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 60.81 | 61.28 | 60.56 | extracted core |
+| startup_idle | ≤ 50 nA | 29.32 | 20.9 | 37.56 | extracted core |
+| off_supply_typical | ≤ 10 nA | 47.56 | — | — | extracted core |
+| off_supply | ≤ 1000 nA | 47.56 | 0.9146 | 1696 | extracted core |
+| enable_hold | ≤ 50 nA | 0.01115 | 0.001457 | 0.5226 | extracted core |
+| wake_fast | ≤ 300 us | 94.84 | 173.6 | 50.26 | extracted core |
+| wake_economy | ≤ 3000 us | 873.9 | 1681 | 406.8 | extracted core |
+| off_discharge | ≤ 10000 us | 1452 | 2197 | 1273 | extracted core |
 
 <!-- end of heavy results -->
 
