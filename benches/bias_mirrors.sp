@@ -1,17 +1,16 @@
 * bias mirror range switching
 .param vdd=1.2
 .param cload=1n
-
-* Shunt every node with 10 TOhm, a convergence aid. Without it 2 of 30 mismatch
-* samples at the fast corner stopped on the RANGE edge with a timestep too small
-* at the range node. Each shunt carries at most 0.13 pA.
-.options method=gear reltol=1e-4 rshunt=1e13
+.options method=gear reltol=1e-4
 
 * Supplies, the DAC input and the range pin
 vsup vdd 0 pwl(0 0 1u {vdd})
 vsup_open vdd_open 0 pwl(0 0 1u {vdd})
 vin in 0 0.3
-vrange range_drive 0 pwl(0 0 100u 0 101u {vdd})
+* Step the RANGE edge in tenths, so that each corner is a breakpoint. With one
+* straight 1 us ramp, 3 of 180 mismatch samples stopped on a timestep too small
+* at the range node once the buffers turned off sat beside the running ones.
+vrange range_drive 0 pwl(0 0 100u 0 100.1u {vdd*0.1} 100.2u {vdd*0.2} 100.3u {vdd*0.3} 100.4u {vdd*0.4} 100.5u {vdd*0.5} 100.6u {vdd*0.6} 100.7u {vdd*0.7} 100.8u {vdd*0.8} 100.9u {vdd*0.9} 101.0u {vdd*1.0})
 vrange_meter range_drive range_source 0
 xrrange range_source range 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 
@@ -50,31 +49,48 @@ cw_fb_open fb_open 0 3f
 cw_out_open out_open 0 10f
 
 * Buffers turned off, each block on its own metered supply
-* The first follows the range drive with EN held low, the second has RANGE
-* open with EN low, and the third has both pins open.
+* Their pins stay static. A RANGE edge on a buffer turned off, beside the
+* running ones, stopped some mismatch samples on a timestep too small.
 vlow low 0 0
-vrange_off_meter range_drive range_off_source 0
-xrrange_off range_off_source range_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-cw_range_off_pin range_off 0 20f
-xren_off low en_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+vrange_off_meter vdd range_off_high_source 0
+xrrange_off_low low range_off_low 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xrrange_off_high range_off_high_source range_off_high 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_off_low low en_off_low 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xren_off_high low en_off_high 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
 xren_off_open low en_off_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+cw_range_off_low_pin range_off_low 0 20f
+cw_range_off_high_pin range_off_high 0 20f
 cw_range_off_open_pin range_off_open 0 20f
-cw_en_pin en_pins_open 0 20f
-cw_range_pins_open_pin range_pins_open 0 20f
-vreference_off vdd vdd_reference_off 0
-vbias_off vdd vdd_bias_off 0
-vamplifier_off vdd vdd_amplifier_off 0
-vdivider_off vdd vdd_divider_off 0
-xrsource_off in in_off 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xref_off vdd_reference_off 0 vbn_off en_off beta_multiplier
-xmir_off vdd_bias_off 0 vbn_off range_off vbt_off en_off bias_mirrors
-xamp_off vdd_amplifier_off 0 in_off fb_off out_off vbt_off ncm_amplifier
-xdiv_off out_off fb_off vdd_divider_off 0 range_off en_off feedback_divider
-cl_off out_off 0 {cload}
-cw_vbn_off vbn_off 0 2f
-cw_vbt_off vbt_off 0 5f
-cw_fb_off fb_off 0 3f
-cw_out_off out_off 0 10f
+cw_range_off_pins_open_pin range_off_pins_open 0 20f
+cw_en_off_pins_open_pin en_off_pins_open 0 20f
+vreference_off_low vdd vdd_reference_off_low 0
+vbias_off_low vdd vdd_bias_off_low 0
+vamplifier_off_low vdd vdd_amplifier_off_low 0
+vdivider_off_low vdd vdd_divider_off_low 0
+xrsource_off_low in in_off_low 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_off_low vdd_reference_off_low 0 vbn_off_low en_off_low beta_multiplier
+xmir_off_low vdd_bias_off_low 0 vbn_off_low range_off_low vbt_off_low en_off_low bias_mirrors
+xamp_off_low vdd_amplifier_off_low 0 in_off_low fb_off_low out_off_low vbt_off_low ncm_amplifier
+xdiv_off_low out_off_low fb_off_low vdd_divider_off_low 0 range_off_low en_off_low feedback_divider
+cl_off_low out_off_low 0 {cload}
+cw_vbn_off_low vbn_off_low 0 2f
+cw_vbt_off_low vbt_off_low 0 5f
+cw_fb_off_low fb_off_low 0 3f
+cw_out_off_low out_off_low 0 10f
+vreference_off_high vdd vdd_reference_off_high 0
+vbias_off_high vdd vdd_bias_off_high 0
+vamplifier_off_high vdd vdd_amplifier_off_high 0
+vdivider_off_high vdd vdd_divider_off_high 0
+xrsource_off_high in in_off_high 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_off_high vdd_reference_off_high 0 vbn_off_high en_off_high beta_multiplier
+xmir_off_high vdd_bias_off_high 0 vbn_off_high range_off_high vbt_off_high en_off_high bias_mirrors
+xamp_off_high vdd_amplifier_off_high 0 in_off_high fb_off_high out_off_high vbt_off_high ncm_amplifier
+xdiv_off_high out_off_high fb_off_high vdd_divider_off_high 0 range_off_high en_off_high feedback_divider
+cl_off_high out_off_high 0 {cload}
+cw_vbn_off_high vbn_off_high 0 2f
+cw_vbt_off_high vbt_off_high 0 5f
+cw_fb_off_high fb_off_high 0 3f
+cw_out_off_high out_off_high 0 10f
 vreference_off_open vdd vdd_reference_off_open 0
 vbias_off_open vdd vdd_bias_off_open 0
 vamplifier_off_open vdd vdd_amplifier_off_open 0
@@ -89,28 +105,29 @@ cw_vbn_off_open vbn_off_open 0 2f
 cw_vbt_off_open vbt_off_open 0 5f
 cw_fb_off_open fb_off_open 0 3f
 cw_out_off_open out_off_open 0 10f
-vreference_pins_open vdd vdd_reference_pins_open 0
-vbias_pins_open vdd vdd_bias_pins_open 0
-vamplifier_pins_open vdd vdd_amplifier_pins_open 0
-vdivider_pins_open vdd vdd_divider_pins_open 0
-xrsource_pins_open in in_pins_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
-xref_pins_open vdd_reference_pins_open 0 vbn_pins_open en_pins_open beta_multiplier
-xmir_pins_open vdd_bias_pins_open 0 vbn_pins_open range_pins_open vbt_pins_open en_pins_open bias_mirrors
-xamp_pins_open vdd_amplifier_pins_open 0 in_pins_open fb_pins_open out_pins_open vbt_pins_open ncm_amplifier
-xdiv_pins_open out_pins_open fb_pins_open vdd_divider_pins_open 0 range_pins_open en_pins_open feedback_divider
-cl_pins_open out_pins_open 0 {cload}
-cw_vbn_pins_open vbn_pins_open 0 2f
-cw_vbt_pins_open vbt_pins_open 0 5f
-cw_fb_pins_open fb_pins_open 0 3f
-cw_out_pins_open out_pins_open 0 10f
+vreference_off_pins_open vdd vdd_reference_off_pins_open 0
+vbias_off_pins_open vdd vdd_bias_off_pins_open 0
+vamplifier_off_pins_open vdd vdd_amplifier_off_pins_open 0
+vdivider_off_pins_open vdd vdd_divider_off_pins_open 0
+xrsource_off_pins_open in in_off_pins_open 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at tt
+xref_off_pins_open vdd_reference_off_pins_open 0 vbn_off_pins_open en_off_pins_open beta_multiplier
+xmir_off_pins_open vdd_bias_off_pins_open 0 vbn_off_pins_open range_off_pins_open vbt_off_pins_open en_off_pins_open bias_mirrors
+xamp_off_pins_open vdd_amplifier_off_pins_open 0 in_off_pins_open fb_off_pins_open out_off_pins_open vbt_off_pins_open ncm_amplifier
+xdiv_off_pins_open out_off_pins_open fb_off_pins_open vdd_divider_off_pins_open 0 range_off_pins_open en_off_pins_open feedback_divider
+cl_off_pins_open out_off_pins_open 0 {cload}
+cw_vbn_off_pins_open vbn_off_pins_open 0 2f
+cw_vbt_off_pins_open vbt_off_pins_open 0 5f
+cw_fb_off_pins_open fb_off_pins_open 0 3f
+cw_out_off_pins_open out_off_pins_open 0 10f
 
 .control
 set num_threads=1
 save i(vblock) i(vrange_meter) v(range_open) v(vbt) v(out) v(out_open)
-+ i(venable_meter) i(vrange_off_meter) v(en_pins_open) v(range_off_open) v(range_pins_open)
-+ i(vreference_off) i(vbias_off) i(vamplifier_off) i(vdivider_off)
++ i(venable_meter) i(vrange_off_meter) v(en_off_pins_open) v(range_off_open) v(range_off_pins_open)
++ i(vreference_off_low) i(vbias_off_low) i(vamplifier_off_low) i(vdivider_off_low)
++ i(vreference_off_high) i(vbias_off_high) i(vamplifier_off_high) i(vdivider_off_high)
 + i(vreference_off_open) i(vbias_off_open) i(vamplifier_off_open) i(vdivider_off_open)
-+ i(vreference_pins_open) i(vbias_pins_open) i(vamplifier_pins_open) i(vdivider_pins_open)
++ i(vreference_off_pins_open) i(vbias_off_pins_open) i(vamplifier_off_pins_open) i(vdivider_off_pins_open)
 + @n.xamp.xtail_l1.nsg13_lv_pmos[ids] @n.xamp.xtail_l2.nsg13_lv_pmos[ids] @n.xamp.xtail_l3.nsg13_lv_pmos[ids]
 + @n.xamp.xtail_l4.nsg13_lv_pmos[ids] @n.xamp.xtail_l5.nsg13_lv_pmos[ids] @n.xamp.xtail_l6.nsg13_lv_pmos[ids]
 + @n.xamp.xtail_l7.nsg13_lv_pmos[ids] @n.xamp.xtail_r1.nsg13_lv_pmos[ids] @n.xamp.xtail_r2.nsg13_lv_pmos[ids]
@@ -121,7 +138,7 @@ save i(vblock) i(vrange_meter) v(range_open) v(vbt) v(out) v(out_open)
 + @n.xamp_open.xtail_l7.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r1.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r2.nsg13_lv_pmos[ids]
 + @n.xamp_open.xtail_r3.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r4.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r5.nsg13_lv_pmos[ids]
 + @n.xamp_open.xtail_r6.nsg13_lv_pmos[ids] @n.xamp_open.xtail_r7.nsg13_lv_pmos[ids]
-echo "running economy then fast range, beside three buffers turned off"
+echo "running economy then fast range, beside four buffers turned off"
 tran 100n 200u 0 1u
 
 * Sum the fourteen tail units of each amplifier
@@ -178,10 +195,10 @@ let range_current = -1
 let range_level = -1
 let pins_level = -1
 meas tran hold_current avg i(venable_meter) from=180u to=190u
-meas tran open_enable avg v(en_pins_open) from=180u to=190u
+meas tran open_enable avg v(en_off_pins_open) from=180u to=190u
 meas tran range_current avg i(vrange_off_meter) from=180u to=190u
 meas tran range_level avg v(range_off_open) from=180u to=190u
-meas tran pins_level avg v(range_pins_open) from=180u to=190u
+meas tran pins_level avg v(range_off_pins_open) from=180u to=190u
 if hold_current > -1
   let enable_hold_na = abs(hold_current) * 1e9
   echo "enable_hold_na = $&enable_hold_na"
@@ -206,13 +223,13 @@ end
 * Supply of each block turned off, RANGE low, high and open
 foreach block reference bias amplifier divider
   let idd_off = -1
-  meas tran idd_off avg v{$block}_off#branch from=80u to=90u
+  meas tran idd_off avg v{$block}_off_low#branch from=180u to=190u
   if idd_off > -1
     let idd_off_na = abs(idd_off) * 1e9
     echo "idd_{$block}_off_low_na = $&idd_off_na"
   end
   let idd_off = -1
-  meas tran idd_off avg v{$block}_off#branch from=180u to=190u
+  meas tran idd_off avg v{$block}_off_high#branch from=180u to=190u
   if idd_off > -1
     let idd_off_na = abs(idd_off) * 1e9
     echo "idd_{$block}_off_high_na = $&idd_off_na"
@@ -224,7 +241,7 @@ foreach block reference bias amplifier divider
     echo "idd_{$block}_off_open_na = $&idd_off_na"
   end
   let idd_off = -1
-  meas tran idd_off avg v{$block}_pins_open#branch from=180u to=190u
+  meas tran idd_off avg v{$block}_off_pins_open#branch from=180u to=190u
   if idd_off > -1
     let idd_off_na = abs(idd_off) * 1e9
     echo "idd_{$block}_off_pins_open_na = $&idd_off_na"

@@ -87,8 +87,10 @@ empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`:
 every row is met at every corner but two, both listed in `signoff/pending`.
 The off current at tt (off_supply_typical) reads 29.2 nA against 10 nA,
 because the amplifier core leaks at zero bias (see the design notes), and one
-of the 90 mismatch runs of tail_ratio_mismatch stops on a timestep too small
-at the RANGE edge, so that row reads failed at tt. The model row
+of the 90 mismatch runs of tail_ratio_mismatch stopped on a timestep too small
+at the RANGE edge. The bias-mirror bench now steps that edge in tenths, and all
+90 runs then give figures, 9.55 to 10.60 (one `signoff sim` of the bench at
+each corner with 30 samples, on the sources of the final commit). The model row
 `model_settling` reads 0.53% at tt, 0.78% at slow and 1.55% at fast. The same
 run's `signoff run signoff/ncm_amplifier.toml` ended in `SIGNOFF PASS` for
 the drawn core alone (DRC, LVS, the core's gain rows and the planted layout

@@ -813,3 +813,11 @@ every case.
 Fix: the reference has no footers. The narrow branch needs none, since its
 drain is VBN, which power-down holds at VSS, and the wide units leak from vbp
 in power-down instead. The off current figures below are with that leakage.
+
+## Mismatch samples stopped on the RANGE edge
+
+Seen: with the power-down devices in, 1 to 3 of the bias-mirror bench's mismatch runs stopped with a timestep too small on the RANGE edge, at the reference's detect node or at the mirrors' RANGE node (one of 90 in the `.ci/run` of 165ffc5, tt sample 15). A larger detect wire estimate and a node shunt did not help.
+
+Cause: the edge of 1 µs through 10 kΩ switches the keepers, the NOR and the fast switch together in some draws, and the simulator could not find a step through it.
+
+Fix: the bench steps RANGE in tenths of the supply over the same microsecond, so each step is a breakpoint. All 90 runs then give figures, 9.55 to 10.60 against 9 to 11 (`signoff sim signoff/balnest.toml bias_mirrors --samples 30` at tt, slow and fast).
