@@ -84,8 +84,8 @@ the table again from the last run.
 
 The table comes from `.ci/run` of commit 165ffc5 in a fresh clone, with an
 empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`:
-every row is met at every corner but two, both listed in `signoff/pending`.
-The off current at tt (off_supply_typical) reads 29.2 nA against 10 nA,
+every row is met at every corner but two. The off current at tt
+(off_supply_typical, in `signoff/pending`) reads 29.2 nA against 10 nA,
 because the amplifier core leaks at zero bias (see the design notes), and one
 of the 90 mismatch runs of tail_ratio_mismatch stopped on a timestep too small
 at the RANGE edge. The bias-mirror bench now steps that edge in tenths, and all
