@@ -41,8 +41,8 @@ CORNER ?= tt
 sim: layout
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
 
-# the drawn amplifier cores, build/gds/CORE.gds
-CORES := ncm_amplifier ncm4_amplifier
+# the drawn blocks, build/gds/BLOCK.gds, with the rhigh implants that Magic leaves out
+DRAWN ?= ncm_amplifier ncm4_amplifier
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -51,25 +51,26 @@ kit:
 	@test -f $(MAGICRC) || { echo "make: no IHP SG13G2 kit at PDK_ROOT=$(PDK_ROOT) ($(MAGICRC) is missing); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
 
 gds: kit
-	@for core in $(CORES); do \
-	  rm -f build/gds/$$core.gds; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$core.tcl < /dev/null && test -s build/gds/$$core.gds || exit 1; \
+	@for block in $(DRAWN); do \
+	  rm -f build/gds/$$block.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null && test -s build/gds/$$block.gds && \
+	  $(PYTHON) scripts/rhigh_layers.py build/gds/$$block.gds || exit 1; \
 	done
 
 # their extractions, with the schematic's device names for the benches' probes
 layout: gds
-	@for core in $(CORES); do \
-	  rm -f build/extracted/$$core.spice build/extracted/$${core}_named.spice; \
-	  signoff extract signoff/$$core.toml $$core && \
-	  $(PYTHON) scripts/name_devices.py build/extracted/$$core.spice circuits/$$core.sp build/extracted/$${core}_named.spice || exit 1; \
+	@for block in $(DRAWN); do \
+	  rm -f build/extracted/$$block.spice build/extracted/$${block}_named.spice; \
+	  signoff extract signoff/$$block.toml $$block && \
+	  $(PYTHON) scripts/name_devices.py build/extracted/$$block.spice circuits/$$block.sp build/extracted/$${block}_named.spice || exit 1; \
 	done
 
-# LU.b tie distance and wide-metal spacing of the drawn cores
+# LU.b tie distance and wide-metal spacing of the drawn blocks
 rules: gds
-	@for core in $(CORES); do $(PYTHON) scripts/layout_rules.py build/gds/$$core.gds $$core || exit 1; done
+	@for block in $(DRAWN); do $(PYTHON) scripts/layout_rules.py build/gds/$$block.gds $$block || exit 1; done
 
 layout-png: layout
-	@for core in $(CORES); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$core.gds doc/$${core}_layout.png || exit 1; done
+	@for block in $(DRAWN); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # the README's table of results, from the last signoff run
 results:

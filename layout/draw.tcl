@@ -1,0 +1,51 @@
+# Drawing helpers for the layout scripts
+
+# The caller switches to internal units first, which the kit's via
+# procedures expect, and gives every coordinate in um.
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Stack vias from Metal1 up to Metal4 at one point
+proc stack {x y} {
+    set x [snap $x]
+    set y [snap $y]
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    sg13g2::via1_draw horz 2
+    sg13g2::via2_draw
+    sg13g2::via3_draw
+
+    # Pad Metal2 and Metal3 out to their minimum area
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Paint a tie strip with a contact row along its middle
+proc tie {diff cont x1 y1 x2 y2} {
+    rect $diff $x1 $y1 $x2 $y2
+    set c [expr {min(abs($x2 - $x1), abs($y2 - $y1)) / 2.0 - 0.15}]
+    set xs [lsort -real [list $x1 $x2]]
+    set ys [lsort -real [list $y1 $y2]]
+    rect $cont [expr {[lindex $xs 0] + $c}] [expr {[lindex $ys 0] + $c}] [expr {[lindex $xs 1] - $c}] [expr {[lindex $ys 1] - $c}]
+    rect m1 [expr {[lindex $xs 0] + $c - 0.1}] [expr {[lindex $ys 0] + $c - 0.1}] [expr {[lindex $xs 1] - $c + 0.1}] [expr {[lindex $ys 1] - $c + 0.1}]
+}
+
+proc via2_at {x y} {
+    set x [snap $x]
+    set y [snap $y]
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    sg13g2::via2_draw
+}
+
+proc via3_at {x y} {
+    set x [snap $x]
+    set y [snap $y]
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    sg13g2::via3_draw
+}
