@@ -27,8 +27,12 @@ TABLES = (
     ("signoff/balnest_heavy.toml", "build/signoff/balnest_heavy/spec/values.csv", HEAVY_BEGIN, HEAVY_END),
 )
 CORNERS = ("tt", "slow", "fast")
-# Top levels and the drawn core that each holds
-TOPS = {"balnest": "ncm_amplifier", "balnest_heavy": "ncm4_amplifier"}
+# Top levels and the leaf blocks that each holds
+TOPS = {
+    "balnest": ("beta_multiplier", "bias_mirrors", "ncm_amplifier", "feedback_divider"),
+    "balnest_heavy": ("beta_multiplier", "bias_mirrors", "ncm4_amplifier", "feedback_divider"),
+}
+EVERY_BLOCK = "every block extracted"
 MODEL = "model/model_bench.py"
 
 
@@ -64,17 +68,19 @@ def read_rows(config):
 
 
 def drawn_benches(config):
-    """Names of the benches that simulate a drawn core, where the configuration gives it a layout.
+    """The words for each bench that simulates a drawn block, where the configuration gives it a layout.
 
-    A deck holds a core when it names the core or a top level that holds it, outside comments.
+    A deck holds a block when it names the block or a top level that holds it, outside comments. A deck
+    that names a top level whose blocks are all drawn reads "every block extracted"; any other names
+    the drawn blocks that it holds.
     """
     found = read_config(config)
     drawn = {cell.get("name") for cell in found["cell"] if cell.get("layout")}
-    holders = drawn | {top for top, core in TOPS.items() if core in drawn}
+    holders = drawn | {top for top, blocks in TOPS.items() if drawn & set(blocks)}
     if not holders:
-        return set()
+        return {}
     pattern = re.compile(r"\b(" + "|".join(sorted(map(re.escape, holders))) + r")\b")
-    names = set()
+    words = {}
     for bench in found["bench"]:
         deck = bench.get("deck")
         if not deck:
@@ -83,9 +89,15 @@ def drawn_benches(config):
             raise TableError(f"{config}: bench {bench.get('name')} names a missing deck {deck}")
         with open(deck) as handle:
             text = "\n".join(line for line in handle if not line.lstrip().startswith("*"))
-        if pattern.search(text):
-            names.add(bench["name"])
-    return names
+        named = set(pattern.findall(text))
+        if not named:
+            continue
+        blocks = set().union(*(drawn & set(TOPS[name]) if name in TOPS else {name} for name in named))
+        if any(name in TOPS and drawn >= set(TOPS[name]) for name in named):
+            words[bench["name"]] = EVERY_BLOCK
+        else:
+            words[bench["name"]] = "extracted " + ", ".join(sorted(blocks))
+    return words
 
 
 def model_benches(config):
@@ -94,14 +106,14 @@ def model_benches(config):
 
 
 def source(row, netlists, drawn, modelled=frozenset()):
-    """Where a row's figures come from, in the README's words."""
+    """Where a row's figures come from, in the README's words; drawn maps a bench to its drawn blocks' words."""
     if not netlists:
         return "no figure yet"
     bench = row.get("figure", "").split(".")[0]
     if bench in modelled:
         return "model"
     if bench in drawn:
-        return "extracted core"
+        return drawn[bench]
     return ", ".join(sorted(netlists))
 
 
@@ -171,7 +183,7 @@ def runs_at(row, corner):
     return corner in row.get("corners", [corner])
 
 
-def table(rows, values, corners=CORNERS, mark_misses=False, drawn=frozenset(), modelled=frozenset()):
+def table(rows, values, corners=CORNERS, mark_misses=False, drawn=None, modelled=frozenset()):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |", "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows:
         mine = [value for value in values if value[0] == row["name"]]
@@ -184,7 +196,7 @@ def table(rows, values, corners=CORNERS, mark_misses=False, drawn=frozenset(), m
             figure = worst(row, numbers)
             miss = mark_misses and not meets(row, figure)
             cells.append(f"**{figure:.4g}** (miss)" if miss else f"{figure:.4g}")
-        origin = source(row, {value[4] for value in mine}, drawn, modelled)
+        origin = source(row, {value[4] for value in mine}, drawn or {}, modelled)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {origin} |")
     return "\n".join(lines)

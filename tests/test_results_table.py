@@ -122,21 +122,21 @@ def write_project(folder, with_layout):
                      '[[bench]]\nname = "reference"\ndeck = "benches/reference.sp"\n')
 
 
-@pytest.mark.parametrize("with_layout, expected", [(True, {"whole"}), (False, set())])
+@pytest.mark.parametrize("with_layout, expected", [(True, {"whole": "extracted ncm_amplifier"}), (False, {})])
 def test_drawn_benches_need_the_core_and_its_layout(tmp_path, monkeypatch, with_layout, expected):
     write_project(tmp_path, with_layout)
     monkeypatch.chdir(tmp_path)
     assert results_table.drawn_benches("config.toml") == expected
 
 
-def write_heavy_project(folder, drawn_cell):
+def write_heavy_project(folder, *drawn_cells):
     os.makedirs(os.path.join(folder, "benches"))
     decks = {
         "whole": "* whole\nx1 vdd 0 in out range balnest_heavy\n",
         "core": "* core\nx1 vdd 0 inp inn out vbt ncm4_amplifier\n",
         "reference": "* reference of balnest_heavy\nx1 vdd 0 vbn beta_multiplier\n",
     }
-    text = f'[[cell]]\nname = "{drawn_cell}"\nlayout = "build/gds/{drawn_cell}.gds"\n'
+    text = "".join(f'[[cell]]\nname = "{cell}"\nlayout = "build/gds/{cell}.gds"\n' for cell in drawn_cells)
     for name, body in decks.items():
         with open(os.path.join(folder, "benches", f"{name}.sp"), "w") as handle:
             handle.write(body)
@@ -146,9 +146,10 @@ def write_heavy_project(folder, drawn_cell):
 
 
 @pytest.mark.parametrize("drawn_cell, expected", [
-    ("ncm4_amplifier", {"whole", "core"}),
-    ("ncm_amplifier", set()),
-    ("feedback_divider", set()),
+    ("ncm4_amplifier", {"whole": "extracted ncm4_amplifier", "core": "extracted ncm4_amplifier"}),
+    ("ncm_amplifier", {}),
+    ("feedback_divider", {"whole": "extracted feedback_divider"}),
+    ("beta_multiplier", {"whole": "extracted beta_multiplier", "reference": "extracted beta_multiplier"}),
 ])
 def test_the_heavy_top_level_holds_the_four_step_core(tmp_path, monkeypatch, drawn_cell, expected):
     write_heavy_project(tmp_path, drawn_cell)
@@ -156,12 +157,25 @@ def test_the_heavy_top_level_holds_the_four_step_core(tmp_path, monkeypatch, dra
     assert results_table.drawn_benches("config.toml") == expected
 
 
+def test_every_block_drawn_reads_so_only_for_the_whole_buffer(tmp_path, monkeypatch):
+    write_heavy_project(tmp_path, "beta_multiplier", "bias_mirrors", "ncm4_amplifier", "feedback_divider")
+    monkeypatch.chdir(tmp_path)
+    assert results_table.drawn_benches("config.toml") == {
+        "whole": "every block extracted", "core": "extracted ncm4_amplifier", "reference": "extracted beta_multiplier"}
+
+
+def test_the_other_core_drawn_is_not_every_block(tmp_path, monkeypatch):
+    write_heavy_project(tmp_path, "beta_multiplier", "bias_mirrors", "ncm_amplifier", "feedback_divider")
+    monkeypatch.chdir(tmp_path)
+    assert results_table.drawn_benches("config.toml")["whole"] == "extracted beta_multiplier, bias_mirrors, feedback_divider"
+
+
 def test_a_row_on_the_drawn_core_says_so(tmp_path):
     path = write_values(tmp_path, ["gain,tt,45,dB,schematic", "settle,tt,20,us,schematic"])
     rows = [{"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"},
             {"name": "settle", "max": 60, "unit": "us", "figure": "reference.settle_us"}]
-    text = results_table.table(rows, results_table.read_values(path), drawn={"whole"})
-    assert "| gain | ≥ 40 dB | 45 | failed | failed | extracted core |" in text
+    text = results_table.table(rows, results_table.read_values(path), drawn={"whole": "extracted ncm_amplifier"})
+    assert "| gain | ≥ 40 dB | 45 | failed | failed | extracted ncm_amplifier |" in text
     assert "| settle | ≤ 60 us | 20 | failed | failed | schematic |" in text
 
 
@@ -183,9 +197,10 @@ def test_a_row_from_the_model_says_so(tmp_path, monkeypatch):
     path = write_values(tmp_path, ["model_settling,tt,3.2,%,schematic", "gain,tt,45,dB,schematic"])
     rows = [{"name": "model_settling", "max": 15, "unit": "%", "figure": "model.settle_error_pct"},
             {"name": "gain", "min": 40, "unit": "dB", "figure": "whole.gain_db"}]
-    text = results_table.table(rows, results_table.read_values(path), drawn={"whole"}, modelled=modelled)
+    text = results_table.table(rows, results_table.read_values(path), drawn={"whole": "every block extracted"},
+                               modelled=modelled)
     assert "| model_settling | ≤ 15 % | 3.2 | failed | failed | model |" in text
-    assert "| gain | ≥ 40 dB | 45 | failed | failed | extracted core |" in text
+    assert "| gain | ≥ 40 dB | 45 | failed | failed | every block extracted |" in text
 
 
 def test_each_table_goes_between_its_own_markers():
