@@ -509,7 +509,7 @@ def read_commit(data):
 
 
 def footnote(bench, commit, drawn, config=CONFIG, options=None):
-    netlist = "amplifier core extracted from its layout" if bench in drawn else "schematic"
+    netlist = drawn.get(bench, "schematic")
     command = " ".join(["signoff sim", config, bench, *(SIMULATIONS[bench] if options is None else options)])
     return f"{command} at commit {commit}, {netlist}; drawn by scripts/datasheet.py (make datasheet)"
 

@@ -48,7 +48,17 @@ def test_the_core_bench_counts_as_drawn_where_the_core_has_a_layout(tmp_path):
         handle.write(crossings.configuration_text(crossings.CROSSINGS))
     drawn = results_table.drawn_benches(config)
     # startup holds the whole buffer for its load, so its core is the extracted one too
-    assert {"core", "loop", "startup"} <= drawn and "divider" not in drawn
+    assert {"core", "loop", "startup"} <= drawn.keys()
+    assert drawn["core"] == "extracted ncm_amplifier"
+
+
+@pytest.mark.parametrize("drawn, words", [
+    ({}, "with every block from its schematic"),
+    ({"loop": "extracted ncm_amplifier"}, "with the drawn blocks extracted from their layouts"),
+    ({"core": "extracted ncm_amplifier", "loop": "every block extracted"}, "with every drawn block extracted"),
+])
+def test_a_section_says_which_blocks_are_extracted(drawn, words):
+    assert crossings.netlist_words(drawn).startswith(words)
 
 
 def one_section_document(rows, values):
