@@ -31,7 +31,13 @@ xn_wide7 vbp VBN wide7 VSS sg13_lv_nmos w=16u l=1u    $ unit top
 xn_wide7_bottom wide7 VBN src VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
 xn_wide8 vbp VBN wide8 VSS sg13_lv_nmos w=16u l=1u    $ unit top
 xn_wide8_bottom wide8 VBN src VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
-xr_source src VSS VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA unit current
+* The source resistor is four straight units in series, with the 96 um body
+* length of the bent one (b=3) that it replaces. Magic extracts no bent rhigh
+* from the kit's generator, so the layout could not carry the bent one.
+xr_source1 src src1 VSS rhigh w=0.5u l=24u b=0     $ 312 kOhm in all at tt, against 318 kOhm for the bent one, for a 0.2 uA unit current
+xr_source2 src1 src2 VSS rhigh w=0.5u l=24u b=0    $ second quarter of the source resistor
+xr_source3 src2 src3 VSS rhigh w=0.5u l=24u b=0    $ third quarter of the source resistor
+xr_source4 src3 VSS VSS rhigh w=0.5u l=24u b=0     $ last quarter of the source resistor
 
 * Detect the zero-current state
 * Twenty long PMOS with grounded gates in series pull the detect node up. While
@@ -39,9 +45,9 @@ xr_source src VSS VSS rhigh w=0.5u l=24u b=3     $ about 300 kOhm for a 0.21 uA 
 * once it runs they draw under 50 nA. Two grounded-gate devices drew 355 nA at
 * the fast corner; a chain of PMOS diodes left detect at a few hundred mV set by
 * picoampere leakage at the slow corner, where the start depended on the source
-* resistor's value. The lines xp_pull1 to xp_pull20 and cw_pull1 to cw_pull19
-* were typed out by a short loop, and xp_pull20 has since taken chain_end as its
-* drain; the rest of this file is hand-written.
+* resistor's value. The lines xp_pull1 to xp_pull20 were typed out by a short
+* loop, and xp_pull20 has since taken chain_end as its drain; the rest of this
+* file is hand-written.
 * The sense device must sink well over the chain current once the core runs.
 * The margin is smallest at ss, -20 C and 1.32 V, where the chain is strongest
 * against the unit current.
@@ -90,30 +96,4 @@ xn_start vbp detect VBN VSS sg13_lv_nmos w=1u l=2u    $ 2 um long for under 0.3 
 xn_hold_vbn VBN en_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ 0.23 nA into VBN in run at the fast corner, 0.06% of the 376 nA unit; 0.5 um long it leaked 3.6 nA
 xp_hold_vbp vbp EN VDD VDD sg13_lv_pmos w=0.15u l=0.5u    $ 0.12 nA into vbp in run at the fast corner, 0.03% of the unit
 
-* Wire loads
-cw_vbn VBN VSS 4f       $ wire load estimate
-cw_vbp vbp VSS 2f       $ wire load estimate
-cw_src src VSS 2f       $ wire load estimate
-cw_pull1 pull1 VSS 0.5f    $ wire and junction load estimate
-cw_pull2 pull2 VSS 0.5f    $ wire and junction load estimate
-cw_pull3 pull3 VSS 0.5f    $ wire and junction load estimate
-cw_pull4 pull4 VSS 0.5f    $ wire and junction load estimate
-cw_pull5 pull5 VSS 0.5f    $ wire and junction load estimate
-cw_pull6 pull6 VSS 0.5f    $ wire and junction load estimate
-cw_pull7 pull7 VSS 0.5f    $ wire and junction load estimate
-cw_pull8 pull8 VSS 0.5f    $ wire and junction load estimate
-cw_pull9 pull9 VSS 0.5f    $ wire and junction load estimate
-cw_pull10 pull10 VSS 0.5f   $ wire and junction load estimate
-cw_pull11 pull11 VSS 0.5f   $ wire and junction load estimate
-cw_pull12 pull12 VSS 0.5f   $ wire and junction load estimate
-cw_pull13 pull13 VSS 0.5f   $ wire and junction load estimate
-cw_pull14 pull14 VSS 0.5f   $ wire and junction load estimate
-cw_pull15 pull15 VSS 0.5f   $ wire and junction load estimate
-cw_pull16 pull16 VSS 0.5f   $ wire and junction load estimate
-cw_pull17 pull17 VSS 0.5f   $ wire and junction load estimate
-cw_pull18 pull18 VSS 0.5f   $ wire and junction load estimate
-cw_pull19 pull19 VSS 0.5f   $ wire and junction load estimate
-cw_chain_end chain_end VSS 0.5f    $ wire and junction load estimate
-cw_detect detect VSS 1f $ wire load estimate
-cw_en_n en_n VSS 1f    $ wire load estimate
 .ends beta_multiplier
