@@ -89,17 +89,4 @@ xn_unit9_bottom unit9 VBN VSS VSS sg13_lv_nmos w=4u l=2u    $ unit bottom
 * Tail reference diode
 xp_diode VBT VBT VDD VDD sg13_lv_pmos w=8u l=2u    $ one amplifier tail unit
 
-* Wire loads
-cw_vbn VBN VSS 4f           $ wire load estimate
-cw_vbt VBT VSS 3f           $ wire load estimate
-cw_fast fast VSS 3f         $ wire load estimate
-cw_range RANGE VSS 1f       $ wire load estimate
-cw_range_n range_n VSS 1f   $ wire load estimate
-cw_range_p range_p VSS 1f   $ wire load estimate
-cw_en EN VSS 1f             $ wire load estimate
-cw_en_n en_n VSS 1f         $ wire load estimate
-cw_economy economy VSS 2f   $ wire load estimate
-cw_enable_hold_mid enable_hold_mid VSS 1f    $ wire load estimate
-cw_range_hold_mid range_hold_mid VSS 1f      $ wire load estimate
-cw_nor_middle nor_middle VSS 1f              $ wire load estimate
 .ends bias_mirrors
