@@ -92,7 +92,6 @@ proc stack_nets {column} {
     return [list xn_$column xn_${column}_bottom $drain ${column}_mid $source]
 }
 
-# Draw each family once per gate contact side
 # Fingers of 0.15 um get no generator gate contact, because its pads sit
 # closer than M1.b and M2.b to the source and drain pads. Their contact is
 # drawn further out in place.
@@ -110,6 +109,9 @@ proc measure {layer} {
     return $values
 }
 
+# Draw each family once per gate contact side
+# The array's devices get no gate via, so that their drain wires can pass over
+# the gate contacts. A Metal1 line joins those contacts instead.
 foreach name [array names family] {
     lassign $family($name) type w l
     if {[narrow $name]} {
@@ -253,12 +255,12 @@ for {set k 0} {$k < $count} {incr k} {
     }
 }
 
-# Join each half's gates on Metal1 lines and take VBN up and down from them
-# The top line's via sits between two columns, clear of the shared column.
-set top_line [expr {$pad(top)}]
+# Take VBN up and down from each run of gates between dummies
+# The top line's via sits beside its column, clear of the shared column.
+set top_line $pad(top)
 set bottom_line [expr {$bottom_offset + $pad(bottom)}]
 foreach segment $segments {
-    set middle [lindex $segment [expr {[llength $segment] / 2 - 1}]]
+    set middle [lindex $segment [expr {max(0, [llength $segment] / 2 - 1)}]]
     set vbn_top($middle) [expr {$column_x($middle) + $column_pitch / 2.0 - 0.35}]
     set vbn_bottom($middle) [expr {$column_x($middle) + $bottom_shift + $bottom_left + $column_pitch / 2.0}]
     lappend stubs(array) [list VBN $vbn_top($middle) north $top_line]
@@ -333,11 +335,16 @@ for {set k 0} {$k < $count} {incr k} {
     if {$middle != "VSS"} {label $middle c m2}
 }
 
+# Join each run's gates on Metal1 lines, out to its VBN vias
 foreach segment $segments {
     set left [lindex $segment 0]
     set right [lindex $segment end]
+    set reach [expr {$column_x($right) + 0.3}]
+    foreach middle $segment {
+        if {[info exists vbn_top($middle)]} {set reach [expr {max($reach, $vbn_top($middle) + 0.2)}]}
+    }
     rect m1 [expr {$column_x($left) - 0.3}] [expr {$top_y + $top_line - 0.105}] \
-        [expr {$column_x($right) + 0.3}] [expr {$top_y + $top_line + 0.105}]
+        $reach [expr {$top_y + $top_line + 0.105}]
     rect m1 [expr {$column_x($left) + $bottom_shift - 0.3}] [expr {$top_y + $bottom_line - 0.105}] \
         [expr {$column_x($right) + $bottom_shift + 0.3}] [expr {$top_y + $bottom_line + 0.105}]
 }
