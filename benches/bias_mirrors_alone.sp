@@ -10,7 +10,7 @@ bbias vdd vbn i = {0.21e-6}*(temper < 27 ? 1 + 0.0085*(temper - 27) : 1 + 0.0138
 xreference vbn vbn reference_mid 0 sg13_lv_nmos w=16u l=1u
 xreference_bottom reference_mid vbn 0 0 sg13_lv_nmos w=4u l=2u
 
-* One block in each range, EN high
+* Run one block in each range with EN high
 xeconomy vdd 0 vbn 0 vbt_economy vdd bias_mirrors
 xfast vdd 0 vbn vdd vbt_fast vdd bias_mirrors
 
@@ -24,7 +24,7 @@ vtail_fast tail_fast 0 {vdd/2}
 set num_threads=1
 op
 
-* Ratio of the two tail currents
+* Take the ratio of the two tail currents
 let i_economy = abs(i(vtail_economy))
 let i_fast = abs(i(vtail_fast))
 if i_economy > 0
