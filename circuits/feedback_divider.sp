@@ -66,48 +66,4 @@ xp_enable en_n EN VDD VDD sg13_lv_pmos w=0.15u l=1u $ 56 pA off at the fast corn
 * Minimum length, because this kit's longer NMOS leak more at 85 C.
 xn_discharge OUT en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 3.2 kOhm on at the slow corner and 1.08 V, 0.39 nA off at 0.8 V at the fast corner
 
-* wire loads
-cw_t1 t1 VSS 1f $ wire load estimate
-cw_t2 t2 VSS 1f $ wire load estimate
-cw_t3 t3 VSS 1f $ wire load estimate
-cw_t4 t4 VSS 1f $ wire load estimate
-cw_t5 t5 VSS 1f $ wire load estimate
-cw_t6 t6 VSS 1f $ wire load estimate
-cw_t7 t7 VSS 1f $ wire load estimate
-cw_t8 t8 VSS 1f $ wire load estimate
-cw_t9 t9 VSS 1f $ wire load estimate
-cw_t10 t10 VSS 1f $ wire load estimate
-cw_t11 t11 VSS 1f $ wire load estimate
-cw_t12 t12 VSS 1f $ wire load estimate
-cw_t13 t13 VSS 1f $ wire load estimate
-cw_t14 t14 VSS 1f $ wire load estimate
-cw_t15 t15 VSS 1f $ wire load estimate
-cw_t16 t16 VSS 1f $ wire load estimate
-cw_t17 t17 VSS 1f $ wire load estimate
-cw_b1 b1 VSS 1f $ wire load estimate
-cw_b2 b2 VSS 1f $ wire load estimate
-cw_b3 b3 VSS 1f $ wire load estimate
-cw_b4 b4 VSS 1f $ wire load estimate
-cw_b5 b5 VSS 1f $ wire load estimate
-cw_b6 b6 VSS 1f $ wire load estimate
-cw_b7 b7 VSS 1f $ wire load estimate
-cw_b8 b8 VSS 1f $ wire load estimate
-cw_b9 b9 VSS 1f $ wire load estimate
-cw_b10 b10 VSS 1f $ wire load estimate
-cw_b11 b11 VSS 1f $ wire load estimate
-cw_b12 b12 VSS 1f $ wire load estimate
-cw_b13 b13 VSS 1f $ wire load estimate
-cw_b14 b14 VSS 1f $ wire load estimate
-cw_b15 b15 VSS 1f $ wire load estimate
-cw_b16 b16 VSS 1f $ wire load estimate
-cw_b17 b17 VSS 1f $ wire load estimate
-cw_upper upper VSS 1f $ wire load estimate
-cw_lower lower VSS 1f $ wire load estimate
-cw_tap tap VSS 1f $ wire load estimate
-cw_foot foot VSS 1f $ wire load estimate
-cw_fb FB VSS 3f $ wire load estimate
-cw_range RANGE VSS 2f $ wire load estimate
-cw_en EN VSS 1f $ wire load estimate
-cw_en_n en_n VSS 1f $ wire load estimate
-
 .ends feedback_divider
