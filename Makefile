@@ -42,7 +42,7 @@ sim: layout
 	signoff sim signoff/balnest.toml $(BENCH) --corner $(CORNER)
 
 # the drawn blocks, build/gds/BLOCK.gds, with the rhigh implants that Magic leaves out
-DRAWN ?= ncm_amplifier ncm4_amplifier
+DRAWN ?= ncm_amplifier ncm4_amplifier beta_multiplier bias_mirrors feedback_divider
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
@@ -58,10 +58,13 @@ gds: kit
 	done
 
 # their extractions, with the schematic's device names for the benches' probes
+# signoff extract takes a configuration's extracted netlist as given, so it
+# extracts through a copy of the block's configuration without that key.
 layout: gds
-	@for block in $(DRAWN); do \
+	@mkdir -p build/extracted; for block in $(DRAWN); do \
 	  rm -f build/extracted/$$block.spice build/extracted/$${block}_named.spice; \
-	  signoff extract signoff/$$block.toml $$block && \
+	  grep -v '^extracted = ' signoff/$$block.toml > build/extracted/$$block.toml && \
+	  signoff extract build/extracted/$$block.toml $$block && \
 	  $(PYTHON) scripts/name_devices.py build/extracted/$$block.spice circuits/$$block.sp build/extracted/$${block}_named.spice || exit 1; \
 	done
 
