@@ -398,18 +398,7 @@ foreach region {pmos nmos} {
 # Label every net, and make the ports in the order of the schematic
 set ports {VDD VSS VBN EN}
 foreach {net layer area} $labels {
-    lassign $area x1 y1 x2 y2
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $net c $layer
-    set index [lsearch -exact $ports $net]
-    if {$index >= 0} {
-        select area label
-        port make [expr {$index + 1}]
-        select clear
-    }
+    label_net $net $layer {*}$area
 }
 
-# Write the GDS
-file mkdir build/gds
-gds write build/gds/$cell.gds
-quit -noprompt
+write_layout $cell

@@ -49,3 +49,23 @@ proc via3_at {x y} {
     box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
     sg13g2::via3_draw
 }
+
+# Label a net on a box, and make it a port where the block lists it
+proc label_net {net layer x1 y1 x2 y2} {
+    global ports
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $net c $layer
+    set index [lsearch -exact $ports $net]
+    if {$index >= 0} {
+        select area label
+        port make [expr {$index + 1}]
+    }
+    select clear
+}
+
+# Write the block's GDS and leave Magic
+proc write_layout {cell} {
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}

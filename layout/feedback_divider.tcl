@@ -331,17 +331,7 @@ foreach key [lsort [array names track_y]] {
     set labelled($net) 1
     lassign $track_span($key) x1 x2
     set yt $track_y($key)
-    box values [snap $x1]um [snap [expr {$yt - $track_width / 2.0}]]um [snap $x2]um [snap [expr {$yt + $track_width / 2.0}]]um
-    label $net c m3
-    set index [lsearch -exact $ports $net]
-    if {$index >= 0} {
-        select area label
-        port make [expr {$index + 1}]
-        select clear
-    }
+    label_net $net m3 $x1 [expr {$yt - $track_width / 2.0}] $x2 [expr {$yt + $track_width / 2.0}]
 }
 
-# Write the GDS
-file mkdir build/gds
-gds write build/gds/$cell.gds
-quit -noprompt
+write_layout $cell

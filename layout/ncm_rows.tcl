@@ -326,17 +326,7 @@ foreach region {pmos nmos} {
 
 # Label the ports and the inner nets on their trunks
 foreach net [array names trunk_box] {
-    lassign $trunk_box($net) x1 y1 x2 y2
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $net c m4
-    if {[lsearch -exact $ports $net] >= 0} {
-        select area label
-        port make [expr {[lsearch -exact $ports $net] + 1}]
-    }
-    select clear
+    label_net $net m4 {*}$trunk_box($net)
 }
 
-# Write the GDS
-file mkdir build/gds
-gds write build/gds/$core.gds
-quit -noprompt
+write_layout $core

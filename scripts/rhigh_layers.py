@@ -6,14 +6,14 @@ import sys
 
 import klayout.db as db
 
+from layout_rules import RuleError, read_layout
+
 # GDS layers, numbered and named as in the kit's KLayout layer properties
 ACTIV = (1, 0)
 NSD = (7, 0)
 PSD = (14, 0)
 EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
-
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class LayerError(Exception):
@@ -22,23 +22,6 @@ class LayerError(Exception):
 
 def say(text):
     print(f"rhigh_layers: {text}", flush=True)
-
-
-def read_layout(path):
-    if not os.path.isfile(path):
-        raise LayerError(f"{path}: no such file (was the layout written?)")
-    with open(path, "rb") as handle:
-        if handle.read(4) != GDS_HEADER:
-            raise LayerError(f"{path}: not a GDS file (no GDS header record at its start)")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayerError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayerError(f"{path}: {len(tops)} top cells; the script expects one")
-    return layout, tops[0]
 
 
 def region(layout, cell, layer):
@@ -79,7 +62,7 @@ def main(argv):
     try:
         layout, cell = read_layout(path)
         count = add_layers(layout, cell)
-    except LayerError as error:
+    except (LayerError, RuleError) as error:
         print(f"rhigh_layers: {error}", file=sys.stderr)
         return 1
 
