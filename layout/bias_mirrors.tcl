@@ -405,15 +405,7 @@ foreach index {pmos array logic} {
         lassign $stub net sx side reach
         set zone $zone_of($index,$side)
         set yt $track($net,$zone)
-        if {$side == "north"} {
-            set y1 [expr {$row_y($index) + $reach}]
-            set y2 [expr {$yt + 0.145}]
-        } else {
-            set y1 [expr {$yt - 0.145}]
-            set y2 [expr {$row_y($index) - $reach}]
-        }
-        rect m2 [expr {$sx - 0.1}] $y1 [expr {$sx + 0.1}] $y2
-        via2_at $sx $yt
+        stub_to_track $sx $row_y($index) $reach $yt $side
         lappend track_x($net,$zone) $sx
     }
 }

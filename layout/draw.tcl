@@ -69,3 +69,16 @@ proc write_layout {cell} {
     gds write build/gds/$cell.gds
     quit -noprompt
 }
+
+# Run a Metal2 stub from a unit's contact to its Metal3 track
+proc stub_to_track {sx row_y reach yt side} {
+    if {$side == "north"} {
+        set y1 [expr {$row_y + $reach}]
+        set y2 [expr {$yt + 0.145}]
+    } else {
+        set y1 [expr {$yt - 0.145}]
+        set y2 [expr {$row_y - $reach}]
+    }
+    rect m2 [expr {$sx - 0.1}] $y1 [expr {$sx + 0.1}] $y2
+    via2_at $sx $yt
+}

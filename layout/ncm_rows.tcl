@@ -232,15 +232,7 @@ for {set r 0} {$r < $row_count} {incr r} {
     foreach stub $stubs($r) {
         lassign $stub net sx side reach
         set yt [track_y $net $r $side]
-        if {$side == "north"} {
-            set y1 [expr {$row_y($r) + $reach}]
-            set y2 [expr {$yt + 0.145}]
-        } else {
-            set y1 [expr {$yt - 0.145}]
-            set y2 [expr {$row_y($r) - $reach}]
-        }
-        rect m2 [expr {$sx - 0.1}] $y1 [expr {$sx + 0.1}] $y2
-        via2_at $sx $yt
+        stub_to_track $sx $row_y($r) $reach $yt $side
         lappend track_x($net,$yt) $sx
     }
 }
