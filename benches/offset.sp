@@ -19,6 +19,11 @@ xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at t
 xfast vdd 0 in_fast out_fast range_fast en balnest
 cl_fast out_fast 0 {cload}
 
+* Start the operating point search with OUT at its target
+* In one mismatch sample at the slow corner, with every block extracted, the
+* search without it settled on a second solution with OUT near VSS.
+.nodeset v(out_economy)=0.5 v(out_fast)=0.5
+
 .control
 * Go straight to source stepping, because gmin stepping fails on this circuit
 * at the slow corner and then costs several times as long.

@@ -76,10 +76,11 @@ save @n.xlow_low.xreference.xp_diode.nsg13_lv_pmos[ids] @n.xlow_high.xreference.
 save @n.xlow_open.xreference.xp_diode.nsg13_lv_pmos[ids]
 echo "power_down: six buffers, EN falls at 100 us in three of them"
 
-* Run 1.9 ms past the EN edge with steps of up to 10 us
-* At the slow corner the leakage paths take about 1 ms to settle after EN falls,
-* and the off phase is quiet enough for long steps.
-tran 1u 2m 0 10u
+* Run 1.9 ms past the EN edge with steps of up to 2 us
+* At the slow corner the leakage paths take about 1 ms to settle after EN falls.
+* With every block extracted, steps of up to 10 us stopped on a timestep too
+* small at 50 us, while the buffers ran, at the slow corner.
+tran 1u 2m 0 2u
 
 * Each reading starts at a value that no measure gives, because a failed
 * measure keeps the old value; a case with one left prints nothing.

@@ -19,6 +19,9 @@ xrsource_fast in in_fast 0 rhigh w=0.5u l=2.99u b=0 $ kit resistor, 10 kOhm at t
 xfast vdd 0 in_fast out_fast range_fast en balnest_heavy
 cl_fast out_fast 0 {cload}
 
+* Start the operating point search with OUT at its target, as in balnest's bench
+.nodeset v(out_economy)=0.5 v(out_fast)=0.5
+
 .control
 set num_threads=1
 

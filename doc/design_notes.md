@@ -821,3 +821,43 @@ Seen: with the power-down devices in, 1 to 3 of the bias-mirror bench's mismatch
 Cause: the edge of 1 µs through 10 kΩ switches the keepers, the NOR and the fast switch together in some draws, and the simulator could not find a step through it.
 
 Fix: the bench steps RANGE in tenths of the supply over the same microsecond, so each step is a breakpoint. All 90 runs then give figures, 9.55 to 10.60 against 9 to 11 (`signoff sim signoff/balnest.toml bias_mirrors --samples 30` at tt, slow and fast).
+
+## Magic's GDS carries no rhigh implants
+
+Seen: a single 0.5 µm by 25.65 µm rhigh from the kit's Magic generator, written to GDS, failed LVS as no device, and its contact bar failed CntB.h1.
+
+Cause: the GDS that Magic writes for rhigh has pSD and the salicide block but no nSD (7/0) and no EXTBlock (111/0), and signoff's extraction finds rhigh only under all of them. The generator's default contact bar and its Metal2 pads break CntB.h1 and M2.d.
+
+Fix: the layout scripts draw rhigh with `bar 0` and `vias 0`, and `scripts/rhigh_layers.py` copies the pSD of every rhigh body onto nSD and EXTBlock in the GDS, as the kit's KLayout cell draws them. It refuses an implant that also covers active area. The trial resistor then passed LVS and extracted at its drawn length.
+
+## The bent source resistor did not extract
+
+Seen: the reference's source resistor (rhigh, 24 µm a segment, three bends) drawn by the kit's Magic generator in its snake form first stopped the generator with an empty box stack, and once drawn it extracted as one resistor with both ends on one net, 196.68 µm long and of negative width.
+
+Cause: the generator's bent form, which Magic's extraction does not read as one device.
+
+Fix: the resistor is four straight 24 µm units in series in the schematic and the layout, the same 96 µm of body. Its value at tt falls from 318 kΩ to 312 kΩ, and the schematic's reference current rises by 1.9% at tt and slow and 1.8% at fast (0.1991 to 0.2029 µA at tt, read on xp_copy). The startup rows still hold at every corner.
+
+## Narrow devices broke the generator's contact spacing
+
+Seen: the kit's MOS generator, given 0.15 µm and 0.3 µm wide devices (keepers, holds, the chain and the discharge switch), failed M1.b, M2.b and V1.b between the gate contact and the source and drain contacts, and M1.d and M2.d on their small pads (98 M1.b hits in the reference alone).
+
+Cause: the generator places the gate contact 0.22 µm beyond the diffusion whatever the width, so on a narrow device it lands beside the diffusion contacts, and a narrow device's contact pads are under the minimum metal area.
+
+Fix: the reference and the divider give their narrow devices a larger `gate_to_polycont`, and the bias mirrors draw the gate contact of a narrow device 0.75 µm out on a poly stem. The pads are grown on their wiring side, and the chain's links carry Metal2 of full area. DRC is clean on all three blocks.
+
+## The extraction refused the block's own netlist key
+
+Seen: `make layout` stopped on the divider, because `signoff extract` took the `extracted` key of the divider's configuration as given and found the file that the recipe had just removed. A planted LVS fault built with `make layout` also counted as no catch, because the extraction refuses a layout that LVS rejects.
+
+Cause: the divider's own bench probes its switches by name, so its configuration simulates the netlist with the schematic's names, and the extraction step shared that configuration.
+
+Fix: `make layout` extracts through a copy of each block's configuration without that key, and the layout faults build with `make gds`, as the amplifier core's fault does.
+
+## Two benches lost their solution with every block extracted
+
+Seen: in the first `signoff run signoff/balnest.toml` with every block extracted (the `.ci/run` of 39b82e6), offset sample 12 at the slow corner found an operating point with OUT at 11 mV and 86 mV, although the reference ran (VBN 0.25 V), and the power-down bench at the slow corner stopped on a timestep too small at 50 µs, on the EN node of a running buffer.
+
+Cause: source stepping failed on that sample, and ngspice's transient fallback settled on a second solution of the DC equations with OUT near VSS. The power-down bench took steps of up to 10 µs through the running phase.
+
+Fix: the offset benches of both buffers give the operating point search OUT = 0.5 V as a starting guess (`.nodeset`); sample 12 then reads -2.90 mV (economy) and -1.61 mV (fast) in 4.5 s, where the fallback took 18 s. The power-down bench takes steps of up to 2 µs, and reads 0.867 nA at the slow corner in 48 s.
