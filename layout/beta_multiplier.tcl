@@ -5,14 +5,6 @@ source [file join [file dirname [info script]] draw.tcl]
 set cell beta_multiplier
 
 # Pitches and clearances in um
-set unit_gap 0.6
-set track_pitch 0.6
-set track_width 0.3
-set trunk_pitch 0.8
-set trunk_width 0.3
-set tap_width 1.0
-set tap_clear 1.2
-set region_gap 2.0
 set resistor_clear 1.5
 
 # Device sizes: type, w and l in um

@@ -59,21 +59,13 @@ set ports {VDD VSS VBN RANGE VBT EN}
 set net_order {VDD VSS VBN VBT EN en_n RANGE range_n range_p nor_middle enable_hold_mid range_hold_mid
     economy fast economy1_1 economy1_2 economy2_1 economy2_2 economy3_1 economy3_2}
 
+units internal
+source [file join [file dirname [info script]] draw.tcl]
+
 # Pitches and clearances in um
 set column_pitch 3.3
 set stack_gap 0.8
-set unit_gap 0.6
-set track_pitch 0.6
-set track_width 0.3
 set track_clear 0.5
-set trunk_pitch 0.8
-set trunk_width 0.3
-set tap_width 1.0
-set tap_clear 1.2
-set region_gap 2.0
-
-units internal
-source [file join [file dirname [info script]] draw.tcl]
 
 set block bias_mirrors
 

@@ -3,6 +3,16 @@
 # The caller switches to internal units first, which the kit's via
 # procedures expect, and gives every coordinate in um.
 
+# Pitches and clearances in um, which a script may change after sourcing
+set unit_gap 0.6
+set track_pitch 0.6
+set track_width 0.3
+set trunk_pitch 0.8
+set trunk_width 0.3
+set tap_width 1.0
+set tap_clear 1.2
+set region_gap 2.0
+
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }

@@ -1,5 +1,8 @@
 # Feedback divider layout
 
+units internal
+source [file join [file dirname [info script]] draw.tcl]
+
 set cell feedback_divider
 set ports {OUT FB VDD VSS RANGE EN}
 
@@ -7,10 +10,7 @@ set ports {OUT FB VDD VSS RANGE EN}
 set pitch 1.4
 set pad_y 13.105
 set via_y 13.2
-set track_pitch 0.6
-set track_width 0.3
 set channel_gap 0.8
-set tap_width 1.0
 set tap_clear 1.5
 
 # Resistor slots from left to right
@@ -38,9 +38,6 @@ set devices {
 }
 set well_tie_slot 8.5
 set en_n_riser_slot 15.5
-
-units internal
-source [file join [file dirname [info script]] draw.tcl]
 
 proc slot_x {slot} {
     global pitch slots

@@ -4,16 +4,6 @@
 # right_trunks, centre_trunks, ports, net_order and tie_rows, then sources
 # this file from the project's root.
 
-# Pitches and clearances in um
-set unit_gap 0.6
-set track_pitch 0.6
-set track_width 0.3
-set trunk_pitch 0.8
-set trunk_width 0.3
-set tap_width 1.0
-set tap_clear 1.2
-set region_gap 2.0
-
 # Switch to internal units, which the kit's via procedures expect
 # Every coordinate below is given with its um suffix.
 units internal

@@ -1,6 +1,6 @@
 # balnest
 
-balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copies an on-chip DAC voltage at a gain of two onto a pin that carries 0.1 nF to 10 nF of decoupling. The amplifier is a single-stage three-step nested-current-mirror (NCM) transconductor, so the pin capacitance sets the dominant pole and no compensation capacitor is needed. A constant-gm beta multiplier biases it, and the static pin RANGE scales every bias current, the divider current included, by ten. The circuit uses sg13_lv transistors and the kit's rhigh resistors only, for 1.08 V to 1.32 V and −20 C to 85 C. The amplifier core is drawn from the kit's Magic device generators, with its units in common centroid, and every row whose bench holds the core simulates its extraction. A Python model of the buffer's errors, slewing and noise takes its parameters from block simulations at each corner and is held to the transistors' fast-range settling. Its four-step variant, balnest_heavy, serves pins of 1 nF to 100 nF with the same pins and the same reference, bias and divider blocks, and its own four-step NCM amplifier (`circuits/ncm4_amplifier.sp`), drawn in the same way. Both buffers have a static enable pin EN: low or open turns every block off and pulls OUT to VSS, high runs the buffer. The datasheet, written for users of both buffers, is `doc/datasheet.md`.
+balnest is the bias buffer of an optical transceiver chip on IHP SG13G2. It copies an on-chip DAC voltage at a gain of two onto a pin that carries 0.1 nF to 10 nF of decoupling. The amplifier is a single-stage three-step nested-current-mirror (NCM) transconductor, so the pin capacitance sets the dominant pole and no compensation capacitor is needed. A constant-gm beta multiplier biases it, and the static pin RANGE scales every bias current, the divider current included, by ten. The circuit uses sg13_lv transistors and the kit's rhigh resistors only, for 1.08 V to 1.32 V and −20 C to 85 C. Every block is drawn from the kit's Magic device generators, with its matched units in common centroid, and every row simulates the extraction of each block that its bench holds. A Python model of the buffer's errors, slewing and noise takes its parameters from block simulations at each corner and is held to the transistors' fast-range settling. Its four-step variant, balnest_heavy, serves pins of 1 nF to 100 nF with the same pins and the same reference, bias and divider blocks, and its own four-step NCM amplifier (`circuits/ncm4_amplifier.sp`), drawn in the same way. Both buffers have a static enable pin EN: low or open turns every block off and pulls OUT to VSS, high runs the buffer. The datasheet, written for users of both buffers, is `doc/datasheet.md`.
 
 ![The drawn amplifier core](doc/ncm_amplifier_layout.png)
 
@@ -24,10 +24,11 @@ then the project's own rows. Each cell is the worst value at that corner over
 the row's loads and supplies, and "—" marks a corner at which the row does not
 run or a row that judges every mismatch sample, whose verdict is in the run's report and
 not in its list of figures, and "failed" a corner at which the row's bench
-ran and gave no figure. "From" says where the figure came from: "extracted core" for a bench that
-holds the amplifier core, which is then simulated from its layout with the
-other blocks from their schematics, and "schematic" for a bench of the
-reference and bias blocks alone. The figures are from `signoff run
+ran and gave no figure. "From" says where the figure came from: "every block extracted" for a bench
+that holds the whole buffer, which is then simulated from the layouts of all
+four blocks, "extracted" followed by block names for a bench that holds only
+those drawn blocks, and "model" for the Python model's comparison with the
+transistors. The figures are from `signoff run
 signoff/balnest.toml` in the run named below the table; `make results` writes
 the table again from the last run.
 
@@ -185,6 +186,26 @@ less.
 
 Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
+## Drawn blocks
+
+Each block is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and each has a sign-off configuration of its own, with DRC, LVS and a row on the block alone, and all but the four-step core have a planted layout fault that LVS must catch. Both buffers simulate the extraction of every block, with the schematic's device names. The areas are the `area_um2` figures and the tie distances the `lu_b_max_um` figures of `make rules` (LU.b allows 20 µm), both from the `.ci/run` of commit CI_COMMIT.
+
+| Block | Arrangement | Row on the block alone | Area | LU.b distance |
+|---|---|---|---|---|
+| beta_multiplier | the narrow unit at the centre of a row of eight wide units, the PMOS pair side by side between dummies, the source resistor as four straight units between two dummy bars, the start-up chain in the well region apart from the matched devices | reference_current, a mirror unit's current on VBN | 5766 µm² | 11.47 µm |
+| bias_mirrors | the nine fast and nine economy stacks in one row in common centroid about a middle dummy, with dummy stacks at both ends, the VBT diode between PMOS dummies above, the logic below | tail_ratio | 6350 µm² | 17.27 µm |
+| feedback_divider | 40 vertical rhigh units in one row, the two economy legs mirrored about the centre where they meet at FB, the fast units beside them, two dummies at each end, the switches above the FB joint | divider_error_economy | 3227 µm² | 12.25 µm |
+| ncm_amplifier | tail and input units in one common-centroid array, each mirror in common centroid, dummies at every row end | core_gain_fast, core_gain_economy | 8968 µm² | 11.25 µm |
+| ncm4_amplifier | as ncm_amplifier, from its own unit table | core_gain_fast, core_gain_economy | 18105 µm² | 14.35 µm |
+
+The kit's Magic generator draws rhigh without the nSD and EXTBlock layers that the extraction needs, so `make gds` adds them over every rhigh body (`scripts/rhigh_layers.py`). The reference's source resistor, a bent resistor in the first schematic, is four straight units in series, because Magic's extraction does not read the generator's bent form (see the design notes).
+
+![The drawn reference](doc/beta_multiplier_layout.png)
+
+![The drawn bias mirrors](doc/bias_mirrors_layout.png)
+
+![The drawn feedback divider](doc/feedback_divider_layout.png)
+
 ## Pins
 
 | Pin | Direction | Range | Function |
@@ -232,20 +253,20 @@ Set up a fresh machine and run the buffers' main job, balnest and then balnest_h
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make demo
 ```
 
-Run the tests, which are the project's own tests, the layout of both cores with their extraction and rule figures, and then `signoff run` on every configuration in `signoff/` (`balnest.toml` for every row of the buffer, `ncm_amplifier.toml` and `ncm4_amplifier.toml` for each drawn core alone, `balnest_heavy.toml` for every row of the heavy variant):
+Run the tests, which are the project's own tests, the layout of every block with its extraction and rule figures, and then `signoff run` on every configuration in `signoff/` (`balnest.toml` for every row of the buffer, `balnest_heavy.toml` for every row of the heavy variant, and `beta_multiplier.toml`, `bias_mirrors.toml`, `feedback_divider.toml`, `ncm_amplifier.toml` and `ncm4_amplifier.toml` for each drawn block alone):
 
 ```
 make setup && export PATH=$PWD/build/venv/bin:$PATH && make test
 ```
 
-While designing, `make sim BENCH=loop CORNER=slow` draws and extracts both cores, then runs one bench at one corner.
+While designing, `make sim BENCH=loop CORNER=slow` draws and extracts every block, then runs one bench at one corner.
 
 | Target | What it does |
 |---|---|
-| `make gds` | draws both cores with Magic into build/gds/ncm_amplifier.gds and build/gds/ncm4_amplifier.gds |
-| `make layout` | also extracts them and names the extracted devices after the schematics (build/extracted/ncm_amplifier_named.spice and ncm4_amplifier_named.spice), which `signoff/balnest.toml` and `signoff/balnest_heavy.toml` simulate |
-| `make rules` | prints each core's LU.b tie distance and wide-metal spacing (`scripts/layout_rules.py`) |
-| `make layout-png` | redraws doc/ncm_amplifier_layout.png and doc/ncm4_amplifier_layout.png from the GDS |
+| `make gds` | draws the five blocks with Magic into build/gds/BLOCK.gds and adds the rhigh implant layers that Magic leaves out (`scripts/rhigh_layers.py`); `DRAWN=BLOCK` draws one |
+| `make layout` | also extracts them and names the extracted devices after the schematics (build/extracted/BLOCK_named.spice), which `signoff/balnest.toml` and `signoff/balnest_heavy.toml` simulate |
+| `make rules` | prints each drawn block's LU.b tie distance and wide-metal spacing (`scripts/layout_rules.py`) |
+| `make layout-png` | redraws doc/BLOCK_layout.png of each drawn block from the GDS |
 | `make crossings` | runs every row's bench without mismatch at the crossings of the specification's ranges, the heavy variant's shortest benches there, and the range-switching sequence at the slow and fast corners, and writes doc/crossings.md, outside CI |
 | `make results` | writes the two tables above from the last sign-off runs |
 | `make schematic-check` | netlists xschem/balnest_tb.sch with xschem into build/xschem/ and runs it in ngspice; fails unless OUT ends within 20 mV of twice IN (part of `make test`) |
@@ -259,11 +280,11 @@ While designing, `make sim BENCH=loop CORNER=slow` draws and extracts both cores
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a block, and the top levels `balnest` and `balnest_heavy`; each device carries the reason for its size; a comment in `beta_multiplier` says which of its regular lines a short loop typed out |
-| layout | the Magic Tcl scripts that draw the two amplifier cores from the kit's device generators, each a unit table and its rows, and the row and channel drawer they share |
+| layout | the Magic Tcl scripts that draw the five blocks from the kit's device generators, the row and channel drawer of the two amplifier cores, and the drawing helpers that all of them share |
 | model | the Python model of the buffer, the reading of its block simulations and the `model` bench that holds it to the transistors |
 | xschem | the symbol of the top level, its testbench schematic and the xschemrc that finds the kit's libraries |
 | benches | the ngspice testbenches that `signoff/balnest.toml` runs, and in benches/heavy those of `signoff/balnest_heavy.toml` |
-| scripts | the measurements that the benches hand their data to, the device naming of the extraction, the layout rule measurements, the table writers and set-up |
+| scripts | the measurements that the benches hand their data to, the device naming of the extraction, the rhigh implant layers, the layout rule measurements, the table writers and set-up |
 | signoff | the sign-off configurations, the copies of the locked limits and the pending list |
 | tests | the project's own tests, with their cases and planted faults |
-| doc | the datasheet and its plots, the design review, the design notes, the generated crossings table and model records, and the picture of the drawn core |
+| doc | the datasheet and its plots, the design review, the design notes, the generated crossings table and model records, and a picture of each drawn block |
