@@ -21,7 +21,7 @@ cl_fast out_fast 0 {cload}
 
 * Start the operating point search with OUT at its target
 * In one mismatch sample at the slow corner, with every block extracted, the
-* search without it settled on a second solution with OUT near VSS.
+* search without it stopped with OUT near VSS.
 .nodeset v(out_economy)=0.5 v(out_fast)=0.5
 
 .control
@@ -29,6 +29,14 @@ cl_fast out_fast 0 {cload}
 * at the slow corner and then costs several times as long.
 option gminsteps=0
 op
+
+* Search once more from where the first search stopped, if OUT is off target
+* In one mismatch sample at the slow corner the transient fallback stopped with
+* OUT near VSS, and a second search from there found the target.
+if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
+  echo "offset: OUT off its target after the first search, searching again"
+  op
+end
 if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
   echo "offset: operating point is off its target, no figures"
   quit 1

@@ -29,6 +29,12 @@ set num_threads=1
 * at the slow corner and then costs four times as long.
 option gminsteps=0
 op
+
+* Search once more from where the first search stopped, if OUT is off target, as in balnest's bench
+if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
+  echo "offset: OUT off its target after the first search, searching again"
+  op
+end
 if abs(v(out_economy) - 0.5) gt 0.1 or abs(v(out_fast) - 0.5) gt 0.1
   echo "offset: operating point is off its target, no figures"
   quit 1

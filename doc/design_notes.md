@@ -858,6 +858,6 @@ Fix: `make layout` extracts through a copy of each block's configuration without
 
 Seen: in the first `signoff run signoff/balnest.toml` with every block extracted (the `.ci/run` of 39b82e6), offset sample 12 at the slow corner found an operating point with OUT at 11 mV and 86 mV, although the reference ran (VBN 0.25 V), and the power-down bench at the slow corner stopped on a timestep too small at 50 µs, on the EN node of a running buffer.
 
-Cause: source stepping failed on that sample, and ngspice's transient fallback settled on a second solution of the DC equations with OUT near VSS. The power-down bench took steps of up to 10 µs through the running phase.
+Cause: source stepping failed on that sample, and ngspice's transient fallback stopped with OUT near VSS. A second search started from that point found OUT at its target, so the point was no solution of the DC equations. The power-down bench took steps of up to 10 µs through the running phase.
 
-Fix: the offset benches of both buffers give the operating point search OUT = 0.5 V as a starting guess (`.nodeset`); sample 12 then reads -2.90 mV (economy) and -1.61 mV (fast) in 4.5 s, where the fallback took 18 s. The power-down bench takes steps of up to 2 µs, and reads 0.867 nA at the slow corner in 48 s.
+Fix: the offset benches of both buffers give the operating point search OUT = 0.5 V as a starting guess (`.nodeset`); sample 12 then reads -2.90 mV (economy) and -1.61 mV (fast) in 4.5 s, where the fallback took 18 s. With that guess, sample 14 stopped the same way in the next `.ci/run` (746026d), so a bench whose first search leaves OUT off target searches once more from there. All 50 samples at the slow corner then give figures, sample 14 from the second search (`signoff sim signoff/balnest.toml offset --corner slow --samples 50`). The power-down bench takes steps of up to 2 µs, and reads 0.867 nA at the slow corner in 48 s.
