@@ -36,130 +36,141 @@ the table again from the last run.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| gain_fast | ≥ 40 dB | 46.48 | 48.33 | 44.25 | extracted core |
-| gain_economy | ≥ 40 dB | 51.61 | 52.67 | 47.01 | extracted core |
-| pm_fast | ≥ 60 deg | 76.94 | 77.75 | 76.2 | extracted core |
-| pm_economy | ≥ 60 deg | 76.57 | 77.51 | 80.24 | extracted core |
-| divider_pole_fast | ≥ 5 | 11.99 | 11.69 | 13 | extracted core |
-| divider_pole_economy | ≥ 5 | 9.643 | 10.36 | 12.08 | extracted core |
-| settle_fast | ≤ 60 us | 12.67 | 21.01 | 7.794 | extracted core |
-| settle_economy | ≤ 600 us | 101.9 | 183.2 | 59.58 | extracted core |
-| accuracy_fast | ≤ 20 mV | 5.475 | 4.863 | 6.739 | extracted core |
-| accuracy_economy | ≤ 20 mV | 2.799 | 2.863 | 3.743 | extracted core |
-| offset_fast | ≤ 4 mV | 2.135 | 2.157 | 2.109 | extracted core |
-| offset_economy | ≤ 4 mV | 1.04 | 1.05 | 1.013 | extracted core |
-| mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
-| supply_economy | ≤ 9 uA | 5.48 | — | — | extracted core |
-| supply_fast | ≤ 66 uA | 52.01 | — | — | extracted core |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3835 | extracted core |
-| function | ≤ 20 mV | 2.984 | 3.347 | 2.471 | extracted core |
-| function_typical | ≤ 20 mV | 4.807 | — | — | extracted core |
-| model_settling | ≤ 15 % | 0.5315 | 0.7799 | 1.548 | model |
-| gain_economy_typical (stretch) | ≥ 50 dB | 51.61 | — | — | extracted core |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 105.2 | 99.49 | 113.1 | extracted core |
-| tail_ratio | 9 to 11 | 10.28 | 10.14 | 9.802 | extracted core |
-| tail_ratio_mismatch | 9 to 11 | — | — | — | no figure yet |
-| startup_idle | ≤ 50 nA | 29.32 | 20.9 | 37.56 | extracted core |
-| start_idle | ≤ 1 nA | 0.0003158 | 9.425e-08 | 0.193 | extracted core |
-| start_release | ≥ 1 | — | 1 | — | extracted core |
-| overshoot_fast | ≤ 8.8 % | 8.081e-07 | 1.109e-06 | 0.004498 | extracted core |
-| overshoot_economy | ≤ 8.8 % | 6.033e-06 | 1.045e-05 | 5.655e-06 | extracted core |
-| divider_pole_fast_ends | ≥ 5 | 11.82 | 11.65 | 12.84 | extracted core |
-| divider_pole_economy_ends | ≥ 5 | 9.626 | 10.45 | 12 | extracted core |
-| gain_fast_ends | ≥ 40 dB | 43.73 | 46.6 | 40.71 | extracted core |
-| gain_economy_ends | ≥ 40 dB | 48.91 | 51.18 | 43.09 | extracted core |
-| headroom_m9_fast | ≥ 30 mV | 57.89 | 71.19 | 31.49 | extracted core |
-| headroom_m10_fast | ≥ 30 mV | 117.1 | 156.3 | 54.34 | extracted core |
-| headroom_tail_fast | ≥ 30 mV | 81.06 | 75.22 | 61.63 | extracted core |
-| headroom_m9_economy | ≥ 30 mV | 65.35 | 74.53 | 49.91 | extracted core |
-| headroom_m10_economy | ≥ 30 mV | 170.4 | 190.8 | 140.2 | extracted core |
-| headroom_tail_economy | ≥ 30 mV | 202 | 165.1 | 233.4 | extracted core |
-| off_supply_typical | ≤ 10 nA | 29.17 | — | — | extracted core |
-| off_supply | ≤ 1000 nA | 29.17 | 0.8739 | 812 | extracted core |
-| enable_hold | ≤ 50 nA | 0.01115 | 0.001457 | 0.5226 | extracted core |
-| wake_fast | ≤ 100 us | 23.72 | 42.66 | 13.13 | extracted core |
-| wake_economy | ≤ 1000 us | 221 | 413.9 | 111.5 | extracted core |
-| off_discharge | ≤ 1000 us | 145 | 219.3 | 125.3 | extracted core |
+| gain_fast | ≥ 40 dB | 46.51 | 48.38 | 44.27 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| gain_economy | ≥ 40 dB | 51.69 | 52.77 | 47.09 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| pm_fast | ≥ 60 deg | 77.16 | 77.97 | 76.41 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| pm_economy | ≥ 60 deg | 77.06 | 77.97 | 80.59 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| divider_pole_fast | ≥ 5 | 12.67 | 12.34 | 13.77 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| divider_pole_economy | ≥ 5 | 9.348 | 10.03 | 11.69 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| settle_fast | ≤ 60 us | 12.45 | 20.6 | 7.746 | every block extracted |
+| settle_economy | ≤ 600 us | 100.1 | 179.6 | 58.79 | every block extracted |
+| accuracy_fast | ≤ 20 mV | 5.436 | 4.815 | 6.715 | every block extracted |
+| accuracy_economy | ≤ 20 mV | 2.758 | 2.816 | 3.681 | every block extracted |
+| offset_fast | ≤ 4 mV | 1.725 | 1.731 | 1.711 | every block extracted |
+| offset_economy | ≤ 4 mV | 1.062 | 1.057 | 1.074 | every block extracted |
+| mirror_yield | ≥ 0.98 | — | 1 | — | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| supply_economy | ≤ 9 uA | 5.578 | — | — | every block extracted |
+| supply_fast | ≤ 66 uA | 52.93 | — | — | every block extracted |
+| startup | ≥ 0.1 uA | 0.2029 | 0.1199 | 0.3901 | every block extracted |
+| function | ≤ 20 mV | 2.948 | 3.309 | 2.441 | every block extracted |
+| function_typical | ≤ 20 mV | 4.765 | — | — | every block extracted |
+| model_settling | ≤ 15 % | 0.7196 | 0.5629 | 0.9907 | model |
+| gain_economy_typical (stretch) | ≥ 50 dB | 51.69 | — | — | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 105.2 | 99.53 | 113.2 | every block extracted |
+| tail_ratio | 9 to 11 | 10.28 | 10.14 | 9.807 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| tail_ratio_mismatch | 9 to 11 | 10.55 | 10.48 | 9.481 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| startup_idle | ≤ 50 nA | 29.32 | 20.9 | 37.55 | every block extracted |
+| start_idle | ≤ 1 nA | 0.0003064 | 9.061e-08 | 0.1882 | every block extracted |
+| start_release | ≥ 1 | — | 1 | — | every block extracted |
+| overshoot_fast | ≤ 8.8 % | 1.717e-06 | 1.109e-06 | 0.004395 | every block extracted |
+| overshoot_economy | ≤ 8.8 % | 3.921e-06 | 1.045e-05 | 7.271e-06 | every block extracted |
+| divider_pole_fast_ends | ≥ 5 | 12.49 | 12.29 | 13.6 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| divider_pole_economy_ends | ≥ 5 | 9.328 | 10.13 | 11.62 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| gain_fast_ends | ≥ 40 dB | 43.75 | 46.64 | 40.7 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| gain_economy_ends | ≥ 40 dB | 48.96 | 51.27 | 43.16 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm_amplifier |
+| headroom_m9_fast | ≥ 30 mV | 57.77 | 71.15 | 31.21 | every block extracted |
+| headroom_m10_fast | ≥ 30 mV | 116.3 | 155.7 | 53.26 | every block extracted |
+| headroom_tail_fast | ≥ 30 mV | 79.58 | 74.12 | 59.69 | every block extracted |
+| headroom_m9_economy | ≥ 30 mV | 65.35 | 74.53 | 49.87 | every block extracted |
+| headroom_m10_economy | ≥ 30 mV | 170.2 | 190.7 | 139.9 | every block extracted |
+| headroom_tail_economy | ≥ 30 mV | 201.4 | 164.5 | 232.7 | every block extracted |
+| off_supply_typical | ≤ 10 nA | 29.12 | — | — | every block extracted |
+| off_supply | ≤ 1000 nA | 29.12 | 0.867 | 812.1 | every block extracted |
+| enable_hold | ≤ 50 nA | 0.01071 | 0.001413 | 0.5185 | every block extracted |
+| wake_fast | ≤ 100 us | 23.94 | 42.87 | 13.35 | every block extracted |
+| wake_economy | ≤ 1000 us | 217.6 | 406.9 | 110 | every block extracted |
+| off_discharge | ≤ 1000 us | 145.1 | 219.3 | 125.3 | every block extracted |
 
 <!-- end of results -->
 
-The table comes from `.ci/run` of commit 165ffc5 in a fresh clone, with an
-empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`:
-every row is met at every corner but two. The off current at tt
-(off_supply_typical, in `signoff/pending`) reads 29.2 nA against 10 nA,
-because the amplifier core leaks at zero bias (see the design notes), and one
-of the 90 mismatch runs of tail_ratio_mismatch stopped on a timestep too small
-at the RANGE edge. The bias-mirror bench now steps that edge in tenths, and all
-90 runs then give figures, 9.55 to 10.60 (one `signoff sim` of the bench at
-each corner with 30 samples, on the sources of the final commit). The model row
-`model_settling` reads 0.53% at tt, 0.78% at slow and 1.55% at fast. The same
-run's `signoff run signoff/ncm_amplifier.toml` ended in `SIGNOFF PASS` for
-the drawn core alone (DRC, LVS, the core's gain rows and the planted layout
-fault), with an area of 8968 µm². Every row at the crossings of the
-specification's ranges, outside CI, is in `doc/crossings.md`, and one figure
-there misses its row (`signoff/pending`).
+The table comes from `.ci/run` of commit 52232d7 in a fresh clone, with an
+empty HOME, with every block drawn and extracted. Its `signoff run
+signoff/balnest.toml` ended in `SIGNOFF OPEN`: every row is met at every
+corner but the off current at tt (off_supply_typical, in `signoff/pending`),
+which reads 29.1 nA against 10 nA, because the amplifier core leaks at zero
+bias (see the design notes). The model row `model_settling` reads 0.72% at tt,
+0.56% at slow and 0.99% at fast. The same run's `signoff run` of each drawn
+block alone ended in `SIGNOFF PASS` (see Drawn blocks below). Every row at the
+crossings of the specification's ranges, outside CI, is in
+`doc/crossings.md`, and one figure there misses its row (`signoff/pending`).
+
+Against the `.ci/run` of commit 165ffc5, where only the amplifier core was
+drawn and the other blocks carried estimated wire loads, the extracted
+reference, bias mirrors and divider move few figures by more than 2%. The
+extracted divider node lowers the economy divider pole ratio by 3% (9.35
+at tt, against 9.64) and raises the fast one by about 6% (12.67 at tt, against
+11.99), and the phase margins rise by up to half a degree. The split source
+resistor of the reference raises the unit current by 1.9% (startup 0.2029 µA
+at tt, against 0.1991 µA), and the supply current rises with it (5.58 µA in
+economy and 52.93 µA in fast at tt). The noise row reads the same (105.2
+nV/√Hz at tt), so the extracted rhigh units make their thermal noise. The
+reference takes longer to start once EN rises, 80 ns at tt and 149 ns at the
+slow corner from the EN edge to 0.1 µA, against 17 ns and 27 ns, and the
+wake rows still hold. The offset sigma in the fast range reads 1.73 mV at tt,
+against 2.14 mV. The two runs draw their 50 mismatch samples over different
+netlists, and 150 samples at tt give 1.91 mV (fast) and 1.20 mV (economy) (`signoff sim signoff/balnest.toml offset --corner tt
+--samples 150` at 52232d7).
 
 ### balnest_heavy
 
 Every row of `signoff/balnest_heavy.toml` in the same form, from the same
-`.ci/run` of commit 165ffc5, whose `signoff run signoff/balnest_heavy.toml`
+`.ci/run` of commit 52232d7, whose `signoff run signoff/balnest_heavy.toml`
 ended in `SIGNOFF OPEN`: every row is met at every corner but the off current
-at tt (47.6 nA against 10 nA) and at the fast corner (1696 nA against
+at tt (47.5 nA against 10 nA) and at the fast corner (1696 nA against
 1000 nA), both in `signoff/pending`. The four-step core is drawn
-(`layout/ncm4_amplifier.tcl`), and every row whose bench holds it simulates
-its extraction. Its own `signoff run signoff/ncm4_amplifier.toml` ended in
-`SIGNOFF PASS` (DRC, LVS and the core's gain rows) with an area of
-18105 µm², after its last-mirror stacks were widened for headroom at the slow,
-hot corner.
+(`layout/ncm4_amplifier.tcl`) with its last-mirror stacks widened for headroom
+at the slow, hot corner, and the variant shares the three other drawn blocks
+with balnest. Every row simulates the extraction of each block that its bench
+holds, and the figures moved by about as much as balnest's.
 
 <!-- heavy results: generated by scripts/results_table.py from the last sign-off run; do not edit -->
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| pm_fast | ≥ 60 deg | 80.28 | 81.2 | 79.74 | extracted core |
-| pm_economy | ≥ 60 deg | 80.93 | 81.67 | 84.35 | extracted core |
-| startup | ≥ 0.1 uA | 0.1991 | 0.1176 | 0.3835 | extracted core |
-| function | ≤ 20 mV | 0.9058 | 1.289 | 2.461 | extracted core |
-| function_typical | ≤ 20 mV | 1.752 | — | — | extracted core |
-| model_settling | ≤ 15 % | 0.4317 | 0.2188 | 0.6598 | model |
-| gain_fast | ≥ 40 dB | 53.35 | 56.15 | 49.3 | extracted core |
-| gain_economy | ≥ 40 dB | 57.11 | 59.41 | 49.52 | extracted core |
-| divider_pole_fast | ≥ 5 | 18.57 | 19.78 | 18.84 | extracted core |
-| divider_pole_economy | ≥ 5 | 16.64 | 19.07 | 20.57 | extracted core |
-| gain_fast_ends | ≥ 40 dB | 50 | 54.67 | 45.04 | extracted core |
-| gain_economy_ends | ≥ 40 dB | 53.68 | 57.9 | 44.66 | extracted core |
-| mirror_pole_nested_fast | ≥ 12 | 27.43 | 34.26 | 22.87 | extracted core |
-| mirror_pole_last_fast | ≥ 10 | 16.26 | 16.7 | 15.72 | extracted core |
-| mirror_pole_output_fast | ≥ 10 | 75.35 | 82.13 | 74.45 | extracted core |
-| mirror_pole_nested_economy | ≥ 12 | 47.25 | 57.89 | 50.16 | extracted core |
-| mirror_pole_last_economy | ≥ 10 | 14.06 | 13.75 | 25.06 | extracted core |
-| mirror_pole_output_economy | ≥ 10 | 136.4 | 145.2 | 197.5 | extracted core |
-| settle_fast | ≤ 120 us | 50.39 | 85.46 | 29.48 | extracted core |
-| settle_economy | ≤ 1200 us | 422.4 | 775.5 | 245.5 | extracted core |
-| overshoot_fast | ≤ 8.8 % | 2.512e-06 | 3.812e-06 | 2.117e-06 | extracted core |
-| overshoot_economy | ≤ 8.8 % | 8.425e-06 | 5.812e-06 | 9.27e-06 | extracted core |
-| accuracy_fast | ≤ 20 mV | 2.106 | 1.938 | 2.671 | extracted core |
-| accuracy_economy | ≤ 20 mV | 1.15 | 1.253 | 3.403 | extracted core |
-| headroom_out_fast | ≥ 30 mV | 62.23 | 65.32 | 46.38 | extracted core |
-| headroom_pout_fast | ≥ 30 mV | 145.1 | 175.6 | 95.36 | extracted core |
-| headroom_tail_fast | ≥ 30 mV | 117.4 | 104.3 | 109.4 | extracted core |
-| headroom_out_economy | ≥ 30 mV | 66.94 | 67.19 | 56.81 | extracted core |
-| headroom_pout_economy | ≥ 30 mV | 174.5 | 192.9 | 146.9 | extracted core |
-| headroom_tail_economy | ≥ 30 mV | 227.3 | 187 | 263.3 | extracted core |
-| offset_fast | ≤ 4 mV | 2.009 | 2.026 | 1.989 | extracted core |
-| offset_economy | ≤ 4 mV | 0.8152 | 0.8319 | 0.7985 | extracted core |
-| mirror_yield | ≥ 0.98 | — | 1 | — | extracted core |
-| supply_economy | ≤ 9 uA | 6.044 | — | — | extracted core |
-| supply_fast | ≤ 66 uA | 57.47 | — | — | extracted core |
-| gain_economy_typical (stretch) | ≥ 50 dB | 57.11 | — | — | extracted core |
-| noise_fast (stretch) | ≤ 150 nV/rtHz | 60.81 | 61.28 | 60.56 | extracted core |
-| startup_idle | ≤ 50 nA | 29.32 | 20.9 | 37.56 | extracted core |
-| off_supply_typical | ≤ 10 nA | 47.56 | — | — | extracted core |
-| off_supply | ≤ 1000 nA | 47.56 | 0.9146 | 1696 | extracted core |
-| enable_hold | ≤ 50 nA | 0.01115 | 0.001457 | 0.5226 | extracted core |
-| wake_fast | ≤ 300 us | 94.84 | 173.6 | 50.26 | extracted core |
-| wake_economy | ≤ 3000 us | 873.9 | 1681 | 406.8 | extracted core |
-| off_discharge | ≤ 10000 us | 1452 | 2197 | 1273 | extracted core |
+| pm_fast | ≥ 60 deg | 80.3 | 81.23 | 79.77 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| pm_economy | ≥ 60 deg | 81 | 81.73 | 84.37 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| startup | ≥ 0.1 uA | 0.2029 | 0.1199 | 0.3901 | every block extracted |
+| function | ≤ 20 mV | 0.89 | 1.272 | 2.478 | every block extracted |
+| function_typical | ≤ 20 mV | 1.734 | — | — | every block extracted |
+| model_settling | ≤ 15 % | 0.1271 | 0.3142 | 0.4637 | model |
+| gain_fast | ≥ 40 dB | 53.37 | 56.21 | 49.3 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| gain_economy | ≥ 40 dB | 57.17 | 59.51 | 49.59 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| divider_pole_fast | ≥ 5 | 18.62 | 19.83 | 18.93 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| divider_pole_economy | ≥ 5 | 16.2 | 18.54 | 20.05 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| gain_fast_ends | ≥ 40 dB | 50 | 54.71 | 45.03 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| gain_economy_ends | ≥ 40 dB | 53.72 | 57.99 | 44.73 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| mirror_pole_nested_fast | ≥ 12 | 27.33 | 34.12 | 22.82 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| mirror_pole_last_fast | ≥ 10 | 16.3 | 16.77 | 15.71 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| mirror_pole_output_fast | ≥ 10 | 75.05 | 81.73 | 74.23 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| mirror_pole_nested_economy | ≥ 12 | 47.09 | 57.74 | 49.77 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| mirror_pole_last_economy | ≥ 10 | 14.09 | 13.79 | 24.88 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| mirror_pole_output_economy | ≥ 10 | 135.6 | 144.5 | 195.3 | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| settle_fast | ≤ 120 us | 49.6 | 84.06 | 29.47 | every block extracted |
+| settle_economy | ≤ 1200 us | 415.5 | 761.1 | 241.5 | every block extracted |
+| overshoot_fast | ≤ 8.8 % | 7.234e-06 | 1.204e-06 | 2.318e-06 | every block extracted |
+| overshoot_economy | ≤ 8.8 % | 1.885e-05 | 3.006e-07 | 5.743e-06 | every block extracted |
+| accuracy_fast | ≤ 20 mV | 2.089 | 1.917 | 2.662 | every block extracted |
+| accuracy_economy | ≤ 20 mV | 1.132 | 1.231 | 3.384 | every block extracted |
+| headroom_out_fast | ≥ 30 mV | 62.17 | 65.31 | 46.24 | every block extracted |
+| headroom_pout_fast | ≥ 30 mV | 144.6 | 175.3 | 94.65 | every block extracted |
+| headroom_tail_fast | ≥ 30 mV | 116.1 | 103.3 | 107.7 | every block extracted |
+| headroom_out_economy | ≥ 30 mV | 66.92 | 67.18 | 56.76 | every block extracted |
+| headroom_pout_economy | ≥ 30 mV | 174.4 | 192.9 | 146.8 | every block extracted |
+| headroom_tail_economy | ≥ 30 mV | 226.7 | 186.5 | 262.5 | every block extracted |
+| offset_fast | ≤ 4 mV | 1.752 | 1.782 | 1.715 | every block extracted |
+| offset_economy | ≤ 4 mV | 0.8256 | 0.8481 | 0.8123 | every block extracted |
+| mirror_yield | ≥ 0.98 | — | 1 | — | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| supply_economy | ≤ 9 uA | 6.151 | — | — | every block extracted |
+| supply_fast | ≤ 66 uA | 58.49 | — | — | every block extracted |
+| gain_economy_typical (stretch) | ≥ 50 dB | 57.17 | — | — | extracted beta_multiplier, bias_mirrors, feedback_divider, ncm4_amplifier |
+| noise_fast (stretch) | ≤ 150 nV/rtHz | 60.8 | 61.26 | 60.57 | every block extracted |
+| startup_idle | ≤ 50 nA | 29.32 | 20.9 | 37.55 | every block extracted |
+| off_supply_typical | ≤ 10 nA | 47.51 | — | — | every block extracted |
+| off_supply | ≤ 1000 nA | 47.51 | 0.9059 | 1696 | every block extracted |
+| enable_hold | ≤ 50 nA | 0.01071 | 0.001414 | 0.5185 | every block extracted |
+| wake_fast | ≤ 300 us | 93.88 | 171.5 | 49.98 | every block extracted |
+| wake_economy | ≤ 3000 us | 858.7 | 1651 | 400.8 | every block extracted |
+| off_discharge | ≤ 10000 us | 1452 | 2197 | 1273 | every block extracted |
 
 <!-- end of heavy results -->
 
@@ -188,7 +199,7 @@ Open items, each with its reason, are in `signoff/pending`, which CI prints.
 
 ## Drawn blocks
 
-Each block is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and each has a sign-off configuration of its own, with DRC, LVS and a row on the block alone, and all but the four-step core have a planted layout fault that LVS must catch. Both buffers simulate the extraction of every block, with the schematic's device names. The areas are the `area_um2` figures and the tie distances the `lu_b_max_um` figures of `make rules` (LU.b allows 20 µm), both from the `.ci/run` of commit CI_COMMIT.
+Each block is drawn by a short Magic Tcl script in `layout/` from the kit's device generators, and each has a sign-off configuration of its own, with DRC, LVS and a row on the block alone, and all but the four-step core have a planted layout fault that LVS must catch. Both buffers simulate the extraction of every block, with the schematic's device names. The areas are the `area_um2` figures and the tie distances the `lu_b_max_um` figures of `make rules` (LU.b allows 20 µm), both from the `.ci/run` of commit 52232d7.
 
 | Block | Arrangement | Row on the block alone | Area | LU.b distance |
 |---|---|---|---|---|
@@ -237,7 +248,7 @@ In the off state each block opens its NMOS branches with a series switch, pulls 
 | EN changed while running, RANGE changed while off | The buffer turns off and discharges OUT, or wakes as from power-down; RANGE changes while off draw no more than the off current. | `make mode-changes`, recorded in doc/mode_changes.md |
 | RANGE changed while running | Bias and divider switch together, and OUT returns to twice IN within the settling time of the new range. | `function` (economy to fast) and `function_long` (both ways): the error after each settled step |
 | IN beyond 0.1 V to 0.4 V | OUT follows twice IN while the amplifier has headroom: at tt and 1.2 V, with the core extracted, it stays within 10 mV of twice IN from IN = 50 mV to 550 mV, reads 11 mV (economy) and 18 mV (fast) at IN = 0, and 1.18 V and 1.17 V at IN = 0.6 V (one run at commit 7e63fc6). Accuracy is specified only inside the range. | `make demo`, the `outside:` lines |
-| Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 62.6 degrees in economy and 63.2 degrees in fast, with the divider pole 4.7 and 5.8 times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run at commit 7e63fc6 |
+| Load under 0.1 nF | Not specified. The crossover rises toward the divider pole, so the phase margin falls: at 47 pF, tt, OUT at 0.6 V, 63.6 degrees in both ranges, with the divider pole 4.6 (economy) and 6.2 (fast) times the crossover. | `signoff sim signoff/balnest.toml loop --corner tt --at cload=47p,22n`, one run at commit 52232d7, every block extracted |
 | Load over 10 nF | Not specified. The load stays the dominant pole, so the loop stays stable (90 degrees at 22 nF in both ranges, same run), and settling slows in proportion to the load. | the same run; settling against load in doc/model_records.md |
 | balnest_heavy: load under 1 nF | Not specified. The crossover climbs toward the last mirror's pole: at tt, with the core extracted, 64 degrees (fast) and 66 degrees (economy) at 330 pF, but 25 and 30 degrees at 100 pF. Use balnest there. | `signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=100p,330p,220n`, one run at commit d2b4d77 |
 | balnest_heavy: load over 100 nF | Not specified. The load stays the dominant pole (90 degrees at 220 nF in both ranges, same run), and settling slows in proportion to the load. | the same run |
