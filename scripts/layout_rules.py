@@ -15,6 +15,7 @@ class RuleError(Exception):
 # GDS layers, numbered and named as in the kit's KLayout layer properties
 LAYERS = {
     "Activ": (1, 0),
+    "nSD": (7, 0),
     "nSD.block": (7, 21),
     "pSD": (14, 0),
     "NWell": (31, 0),
@@ -26,6 +27,8 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 # Wide-line space rules, named and valued as in the kit's KLayout DRC deck (Metal1 5.16, Metaln 5.17,

@@ -4,16 +4,10 @@
 import os
 import sys
 
-import klayout.db as db
+from layout_rules import LAYERS, RuleError, flat_region, read_layout
 
-from layout_rules import RuleError, read_layout
-
-# GDS layers, numbered and named as in the kit's KLayout layer properties
-ACTIV = (1, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
+NSD = LAYERS["nSD"]
+EXTBLOCK = LAYERS["EXTBlock"]
 
 
 class LayerError(Exception):
@@ -24,27 +18,21 @@ def say(text):
     print(f"rhigh_layers: {text}", flush=True)
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def add_layers(layout, cell):
     """Copy the pSD over each rhigh body onto nSD and EXTBlock; return the number of bodies."""
-    for layer in (NSD, EXTBLOCK):
-        if not region(layout, cell, layer).is_empty():
-            raise LayerError(f"layer {layer[0]}/{layer[1]} is drawn already; run this on the GDS that Magic wrote")
-    bodies = region(layout, cell, POLYRES)
+    for name in ("nSD", "EXTBlock"):
+        if not flat_region(layout, cell, name).is_empty():
+            raise LayerError(f"layer {name} ({LAYERS[name][0]}/{LAYERS[name][1]}) is drawn already; "
+                             "run this on the GDS that Magic wrote")
+    bodies = flat_region(layout, cell, "PolyRes")
     if bodies.is_empty():
         return 0
-    implant = region(layout, cell, PSD).interacting(bodies)
+    implant = flat_region(layout, cell, "pSD").interacting(bodies)
     if (bodies - implant).count():
         raise LayerError("a PolyRes shape lies outside pSD, so it is no rhigh from the kit's generator")
 
     # Refuse an implant that a transistor or a tie shares, since nSD would cover it too
-    shared = implant.interacting(region(layout, cell, ACTIV))
+    shared = implant.interacting(flat_region(layout, cell, "Activ"))
     if shared.count():
         centre = shared.bbox().center()
         raise LayerError(f"the pSD of a resistor also covers active area near ({centre.x * layout.dbu:.2f}, "
