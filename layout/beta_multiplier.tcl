@@ -368,23 +368,7 @@ foreach net [array names trunk_ys] {
 
 # Draw the well and substrate tie rings
 foreach region {pmos nmos} {
-    set top $region_top($region)
-    set bottom $region_bottom($region)
-    if {$region == "pmos"} {
-        set diff nsd
-        set cont nsc
-        rect nwell [expr {-$ring_x - $tap_width}] [expr {$bottom - 0.5}] [expr {$ring_x + $tap_width}] [expr {$top + 0.5}]
-    } else {
-        set diff psd
-        set cont psc
-    }
-    set outer [expr {$ring_x + $tap_width / 2.0}]
-    set inner [expr {$ring_x - $tap_width / 2.0}]
-    foreach strip_top $strips($region) {
-        tie $diff $cont -$outer $strip_top $outer [expr {$strip_top - $tap_width}]
-    }
-    tie $diff $cont -$outer $top -$inner $bottom
-    tie $diff $cont $inner $top $outer $bottom
+    tie_ring $region $ring_x $region_top($region) $region_bottom($region) $strips($region)
 }
 
 # Label every net, and make the ports in the order of the schematic

@@ -448,30 +448,18 @@ foreach net [concat $left_trunks $right_trunks] {
 # Draw the well and substrate tie rings, with their supply trunks
 foreach region {pmos nmos} {
     set ring_x $ring($region)
-    set outer [expr {$ring_x + $tap_width / 2.0}]
-    set inner [expr {$ring_x - $tap_width / 2.0}]
     set top $region_top($region)
     set bottom $region_bottom($region)
     if {$region == "pmos"} {
-        set diff nsd
-        set cont nsc
         set supply VDD
         set rows pmos
-        rect nwell [expr {-$ring_x - $tap_width}] [expr {$bottom - 0.5}] \
-            [expr {$ring_x + $tap_width}] [expr {$top + 0.5}]
         set strips [list $top [expr {$bottom + $tap_width}]]
     } else {
-        set diff psd
-        set cont psc
         set supply VSS
         set rows {array logic}
         set strips [list $top [expr {$bottom + $tap_width}] $strip_top]
     }
-    foreach strip $strips {
-        tie $diff $cont -$outer $strip $outer [expr {$strip - $tap_width}]
-    }
-    tie $diff $cont -$outer $top -$inner $bottom
-    tie $diff $cont $inner $top $outer $bottom
+    tie_ring $region $ring_x $top $bottom $strips
 
     # Tie the ring to its trunks beside every row
     set levels {}

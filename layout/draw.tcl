@@ -92,3 +92,25 @@ proc stub_to_track {sx row_y reach yt side} {
     rect m2 [expr {$sx - 0.1}] $y1 [expr {$sx + 0.1}] $y2
     via2_at $sx $yt
 }
+
+# Paint a tie ring of half-width ring_x from top to bottom, with strips across it
+# A pmos region is a well tied to VDD, an nmos region substrate tied to VSS.
+proc tie_ring {region ring_x top bottom strips} {
+    global tap_width
+    if {$region == "pmos"} {
+        set diff nsd
+        set cont nsc
+        rect nwell [expr {-$ring_x - $tap_width}] [expr {$bottom - 0.5}] \
+            [expr {$ring_x + $tap_width}] [expr {$top + 0.5}]
+    } else {
+        set diff psd
+        set cont psc
+    }
+    set outer [expr {$ring_x + $tap_width / 2.0}]
+    set inner [expr {$ring_x - $tap_width / 2.0}]
+    foreach strip_top $strips {
+        tie $diff $cont -$outer $strip_top $outer [expr {$strip_top - $tap_width}]
+    }
+    tie $diff $cont -$outer $top -$inner $bottom
+    tie $diff $cont $inner $top $outer $bottom
+}

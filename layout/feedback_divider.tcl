@@ -297,11 +297,7 @@ via2_at $well_tie_x $track_y(A,VDD)
 # Draw the substrate tie ring around the block
 set top [expr {$y_b + ($rows_b - 1) * $track_pitch + $track_width / 2.0 + $channel_gap + $tap_width}]
 set bottom [expr {$y_c - ($rows_c - 1) * $track_pitch - $track_width / 2.0 - $channel_gap - $tap_width}]
-set outer [expr {$ring_inner + $tap_width}]
-tie psd psc -$outer $top $outer [expr {$top - $tap_width}]
-tie psd psc -$outer [expr {$bottom + $tap_width}] $outer $bottom
-tie psd psc -$outer $top -$ring_inner $bottom
-tie psd psc $ring_inner $top $outer $bottom
+tie_ring nmos $ring_x $top $bottom [list $top [expr {$bottom + $tap_width}]]
 
 # Tie the end dummies and the bottom of the lower leg to the ring on Metal1
 foreach side {top bottom} sign {1 -1} {

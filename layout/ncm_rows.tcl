@@ -275,26 +275,10 @@ foreach net [array names track] {
 foreach region {pmos nmos} {
     set top $region_top($region)
     set bottom $region_bottom($region)
-    if {$region == "pmos"} {
-        set diff nsd
-        set cont nsc
-        set supply VDD
-        rect nwell [expr {-$ring_x - $tap_width}] [expr {$bottom - 0.5}] \
-            [expr {$ring_x + $tap_width}] [expr {$top + 0.5}]
-    } else {
-        set diff psd
-        set cont psc
-        set supply VSS
-    }
-    set outer [expr {$ring_x + $tap_width / 2.0}]
-    set inner [expr {$ring_x - $tap_width / 2.0}]
+    set supply [expr {$region == "pmos" ? "VDD" : "VSS"}]
     set strips [list $top [expr {$bottom + $tap_width}]]
     if {[info exists ties($region)]} {set strips [concat $strips $ties($region)]}
-    foreach strip_top $strips {
-        tie $diff $cont -$outer $strip_top $outer [expr {$strip_top - $tap_width}]
-    }
-    tie $diff $cont -$outer $top -$inner $bottom
-    tie $diff $cont $inner $top $outer $bottom
+    tie_ring $region $ring_x $top $bottom $strips
 
     # Tie the ring to its trunks at every row of the region
     foreach x [list -$ring_x $ring_x] {
