@@ -287,6 +287,12 @@ Review of the drawn design
        spread to 9.61 to 10.60 over the three corners.
      - The project's own row ``tail_ratio_mismatch``: every one of 30
        samples at tt, slow and fast within 9 to 11 (``bias_mirrors``).
+   * - T5
+     - Datasheet named a passing run under a table with a missed row;
+       offset rows had no input level; OUT's DC load was unstated.
+     - low
+     - Name 52232d7's verdict; state IN = 0.25 V and no DC load.
+     - Documents only.
 
 Review of the four-step variant plan
 ------------------------------------

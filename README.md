@@ -109,7 +109,10 @@ slow corner from the EN edge to 0.1 µA, against 17 ns and 27 ns, and the
 wake rows still hold. The offset sigma in the fast range reads 1.73 mV at tt,
 against 2.14 mV. The two runs draw their 50 mismatch samples over different
 netlists, and 150 samples at tt give 1.91 mV (fast) and 1.20 mV (economy) (`signoff sim signoff/balnest.toml offset --corner tt
---samples 150` at 52232d7).
+--samples 150` at 52232d7). The offset rows take OUT/2 − IN at IN = 0.25 V
+over 50 mismatch samples. The divider's ratio mismatch adds an error in
+proportion to IN, so the spread is larger toward IN = 0.4 V, most in the fast
+range.
 
 ### balnest_heavy
 
@@ -224,7 +227,7 @@ The kit's Magic generator draws rhigh without the nSD and EXTBlock layers that t
 | VDD | supply | 1.08 V to 1.32 V | the only supply |
 | VSS | supply | 0 V | ground and substrate |
 | IN | input | 0.1 V to 0.4 V at 1.08 V | DAC voltage, from a 10 kΩ source |
-| OUT | output | 0.2 V to 0.8 V at 1.08 V | twice IN, into 0.1 nF to 10 nF |
+| OUT | output | 0.2 V to 0.8 V at 1.08 V | twice IN, into 0.1 nF to 10 nF that draws no DC current (balnest_heavy: 1 nF to 100 nF) |
 | RANGE | static input | VSS or VDD | low selects economy and high selects fast |
 | EN | static input | VSS or VDD | high runs the buffer; low or open turns it off |
 

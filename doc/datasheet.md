@@ -33,7 +33,7 @@ The buffer uses sg13_lv transistors and the kit's rhigh resistors only. It runs 
 | VDD | supply | 1.08 V to 1.32 V | the only supply |
 | VSS | supply | 0 V | ground and substrate |
 | IN | input | 0.1 V to 0.4 V | DAC voltage, from a source of about 10 kΩ |
-| OUT | output | 0.2 V to 0.8 V | twice IN, into 0.1 nF to 10 nF |
+| OUT | output | 0.2 V to 0.8 V | twice IN, into 0.1 nF to 10 nF that draws no DC current (balnest_heavy: 1 nF to 100 nF) |
 | RANGE | static input | VSS or VDD | low (or open) selects economy, high selects fast |
 | EN | static input | VSS or VDD | high runs the buffer; low or open turns it off and pulls OUT to VSS |
 
@@ -44,7 +44,7 @@ The buffer uses sg13_lv transistors and the kit's rhigh resistors only. It runs 
 | Supply voltage | 1.08 V | 1.32 V |
 | Temperature | −20 C | 85 C |
 | Input voltage, accuracy specified | 0.1 V | 0.4 V |
-| Load capacitance on OUT | 0.1 nF | 10 nF |
+| Load on OUT, a capacitor that draws no DC current (balnest_heavy: 1 nF to 100 nF) | 0.1 nF | 10 nF |
 | Source resistance of IN, as simulated | 10 kΩ | 10 kΩ |
 
 The corners of every characteristic are tt (typical, 1.2 V, 27 C), slow (ss, 1.08 V, −20 C, resistors and capacitors at wcs) and fast (ff, 1.32 V, 85 C, bcs).
@@ -106,7 +106,7 @@ These figures are from `build/signoff/balnest/spec/values.csv`, written by `sign
 
 <!-- end of characteristics -->
 
-The run behind the table is `.ci/run` of commit 58ffc38 in a fresh clone. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF PASS`, with every row above met, the stretch rows included. The plots below and the supply table were simulated by `make datasheet-data` at commit d2b0662, whose circuits are those of 58ffc38. The benches differ only by the 20 fF wire that 58ffc38 adds on the RANGE pin of the bias-mirror bench, which none of the plots uses.
+The run behind the table is `.ci/run` of commit 52232d7 in a fresh clone, with an empty HOME. Its `signoff run signoff/balnest.toml` ended in `SIGNOFF OPEN`: every row above is met, the stretch rows included, but off_supply_typical, which reads 29.12 nA at tt against 10 nA (listed in `signoff/pending`; see Known limits). The offset rows take OUT/2 − IN at IN = 0.25 V over 50 mismatch samples, and 150 samples at tt read 1.91 mV in the fast range and 1.20 mV in economy (`signoff sim signoff/balnest.toml offset --corner tt --samples 150` at 52232d7). The divider's ratio mismatch adds an error in proportion to IN, so the spread is larger toward IN = 0.4 V, most in the fast range. The plots of `make datasheet-data` below and the supply table were simulated at commit 746026d, whose circuits and layouts are those of 52232d7; the two commits differ only in the offset benches' operating-point search, which none of the plots uses.
 
 ### Supply current
 
@@ -217,13 +217,13 @@ Choose balnest_heavy where the pin carries 1 nF to 100 nF, for example a common 
 | Figure at tt | balnest | balnest_heavy |
 |---|---|---|
 | Load range | 0.1 nF to 10 nF | 1 nF to 100 nF |
-| Settling of a 0.3 V step, fast range | 12.7 µs into 1 nF | 51.8 µs into 10 nF |
-| Settling of a 0.3 V step, economy range | 102 µs into 1 nF | 448 µs into 10 nF |
-| Supply current, economy and fast | 5.48 µA and 52.0 µA | 5.78 µA and 55.4 µA |
-| Open-loop gain, economy and fast | 51.6 dB and 46.5 dB | 58.5 dB and 54.7 dB |
-| Input noise at 10 kHz, fast range | 105 nV/√Hz | 61 nV/√Hz |
+| Settling of a 0.3 V step, fast range | 12.5 µs into 1 nF | 49.6 µs into 10 nF |
+| Settling of a 0.3 V step, economy range | 100 µs into 1 nF | 416 µs into 10 nF |
+| Supply current, economy and fast | 5.58 µA and 52.9 µA | 6.15 µA and 58.5 µA |
+| Open-loop gain, economy and fast | 51.7 dB and 46.5 dB | 57.2 dB and 53.4 dB |
+| Input noise at 10 kHz, fast range | 105 nV/√Hz | 60.8 nV/√Hz |
 
-Both columns come from the sign-off runs of `.ci/run` at commit 58ffc38, whose tables stand above and below, with both amplifier cores extracted from their layouts.
+Both columns are the typical figures of the sign-off runs of `.ci/run` at commit 52232d7, whose tables stand above and below, with every block that each bench holds extracted from its layout.
 
 Use balnest below 1 nF. balnest_heavy at 330 pF still has 64° (fast) and 66° (economy) of margin, but at 100 pF only 25° and 30°, since the crossover then climbs toward the last mirror's pole. Above 100 nF it stays stable (90° at 220 nF in both ranges), and settling grows in proportion to the load (one `signoff sim signoff/balnest_heavy.toml loop --corner tt --at cload=100p,330p,220n` run at commit d2b4d77, core extracted).
 
@@ -279,6 +279,8 @@ These figures are from `build/signoff/balnest_heavy/spec/values.csv`, written by
 | off_discharge | EN falling to OUT under 10 mV from 0.8 V into 100 nF, worse of the two ranges | ≤ 10000 | 1273 | 1452 | 2197 | us | every block extracted |
 
 <!-- end of heavy characteristics -->
+
+The run behind the table is the same `.ci/run` of commit 52232d7. Its `signoff run signoff/balnest_heavy.toml` ended in `SIGNOFF OPEN`: every row above is met, the stretch rows included, but off_supply_typical, which reads 47.51 nA at tt against 10 nA, and off_supply, which reads 1696 nA at the fast corner against 1000 nA (both listed in `signoff/pending`; see Known limits). The offset rows take OUT/2 − IN at IN = 0.25 V over 50 mismatch samples. The divider's ratio mismatch adds an error in proportion to IN, so the spread is larger toward IN = 0.4 V, most in the fast range. The plots below were simulated by `make datasheet-data` at commit 746026d, as for balnest.
 
 Loop gain and phase of balnest_heavy at 1 nF, 10 nF and 100 nF in both ranges, at tt.
 
